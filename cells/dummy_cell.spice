@@ -1,0 +1,12 @@
+* ============================================================================
+* dummy_cell.spice   read-path dummy on the other bitline
+* ============================================================================
+
+.subckt dummy_cell rwl rbl rst vss
+
+* same RT as gc_cell, so RBL and RBLR carry equal drains and RWL coupling
+XRT  rbl  rwl  mid  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+* resets the inner node in every precharge, so no compare is remembered
+XRS  mid  rst  vss  vss  sg13_lv_nmos  w=1.0u  l=0.50u
+
+.ends dummy_cell

@@ -1,0 +1,63 @@
+* ============================================================================
+* level_gen.spice   write-level generator on the folded write bitline
+* ============================================================================
+
+.include allocation.spice
+
+.subckt level_gen t1 t2 t3 pch share wbl vdd vss
+
+* ----------------------------------------------------------------------------
+* Non-overlap of precharge and share
+* ----------------------------------------------------------------------------
+
+* Each enable waits for the other one's delayed copy to fall, so the
+* precharge and share switches are never on together even when the
+* sequencer moves both on one edge.
+xpch_n     pch_n     pch        vdd  vss  sg13g2_inv_1
+xshare_n   share_n   share      vdd  vss  sg13g2_inv_1
+xpch_on    pch_on    pch_n      share_late  vdd  vss  sg13g2_nor2_1
+xshare_on  share_on  share_n    pch_late    vdd  vss  sg13g2_nor2_1
+xpch_dly   pch_late  pch_on     vdd  vss  sg13g2_dlygate4sd1_1
+xshare_dly share_late share_on  vdd  vss  sg13g2_dlygate4sd1_1
+
+xpch_off   pch_off   pch_on     vdd  vss  sg13g2_inv_1
+xshr_p     share_p   share_on   vdd  vss  sg13g2_inv_2
+xshr_n     share_g   share_p    vdd  vss  sg13g2_inv_2
+
+* ----------------------------------------------------------------------------
+* Thermometer precharge: code segments to VDD, the rest to VSS
+* ----------------------------------------------------------------------------
+
+xhigh_a    high_a    pch_on  t1  vdd  vss  sg13g2_nand2_1
+xhigh_b    high_b    pch_on  t2  vdd  vss  sg13g2_nand2_1
+xhigh_w    high_w    pch_on  t3  vdd  vss  sg13g2_nand2_1
+xlow_a     low_a     pch_off t1  vdd  vss  sg13g2_nor2_1
+xlow_b     low_b     pch_off t2  vdd  vss  sg13g2_nor2_1
+xlow_w     low_w     pch_off t3  vdd  vss  sg13g2_nor2_1
+
+* segment A carries 180 fF and must settle in the two precharge phases
+XPA   seg_a  high_a  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+XNA   seg_a  low_a   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XPB   seg_b  high_b  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XNB   seg_b  low_b   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+* WBL also erases the selected node through its WT in phase 1
+XPW   wbl    high_w  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+XNW   wbl    low_w   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Share switches, full-swing transmission gates into WBL
+* ----------------------------------------------------------------------------
+
+XSAN  seg_a  share_g  wbl  vss  sg13_lv_nmos  w=2.0u  l=0.13u
+XSAP  seg_a  share_p  wbl  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+XSBN  seg_b  share_g  wbl  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XSBP  seg_b  share_p  wbl  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Drawn segments, sizes from the allocation
+* ----------------------------------------------------------------------------
+
+XCA   seg_a  vss  cap_cmim  w={seg_a_side}  l={seg_a_side}
+XCB   seg_b  vss  cap_cmim  w={seg_b_side}  l={seg_b_side}
+
+.ends level_gen

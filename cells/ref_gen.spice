@@ -1,0 +1,64 @@
+* ============================================================================
+* ref_gen.spice   reference dividers and margin-mode force switch
+* ============================================================================
+
+.include allocation.spice
+
+.subckt ref_gen pch share force force_n vref_force wblr0 wblr1 wblr2 vdd vss
+
+* ----------------------------------------------------------------------------
+* Non-overlap of precharge and share
+* ----------------------------------------------------------------------------
+
+xpch_n     pch_n      pch        vdd  vss  sg13g2_inv_1
+xshare_n   share_n    share      vdd  vss  sg13g2_inv_1
+xpch_on    pch_on     pch_n      share_late  vdd  vss  sg13g2_nor2_1
+xshare_on  share_on   share_n    pch_late    vdd  vss  sg13g2_nor2_1
+xpch_dly   pch_late   pch_on     vdd  vss  sg13g2_dlygate4sd1_1
+xshare_dly share_late share_on   vdd  vss  sg13g2_dlygate4sd1_1
+
+xpch_g     pch_g      pch_off    vdd  vss  sg13g2_inv_2
+xpch_off   pch_off    pch_on     vdd  vss  sg13g2_inv_2
+xshr_p     share_p    share_on   vdd  vss  sg13g2_inv_2
+xshr_n     share_g    share_p    vdd  vss  sg13g2_inv_2
+
+* the middle line is left to the force switch in margin mode
+xmid_pch   mid_high   pch_on     force_n  vdd  vss  sg13g2_nand2_1
+xmid_shr   mid_share_n share_on  force_n  vdd  vss  sg13g2_nand2_1
+xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* R01: divider at VDD shared into its line at VSS
+* ----------------------------------------------------------------------------
+
+XP0   div0   pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XN0   wblr0  pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XS0N  div0   share_g  wblr0  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XS0P  div0   share_p  wblr0  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XC0   div0   vss  cap_cmim  w={ref01_side}  l={ref01_side}
+
+* ----------------------------------------------------------------------------
+* R12 and R23: line at VDD shared into a divider at VSS
+* ----------------------------------------------------------------------------
+
+* a divider at VSS takes the least capacitance for a level above VDD/2
+XP1   wblr1  mid_high  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XN1   div1   pch_g     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XS1N  div1   mid_share wblr1  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XS1P  div1   mid_share_n wblr1 vdd sg13_lv_pmos  w=1.0u  l=0.13u
+XC1   div1   vss  cap_cmim  w={ref12_side}  l={ref12_side}
+
+XP2   wblr2  pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XN2   div2   pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XS2N  div2   share_g  wblr2  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XS2P  div2   share_p  wblr2  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XC2   div2   vss  cap_cmim  w={ref23_side}  l={ref23_side}
+
+* ----------------------------------------------------------------------------
+* Margin mode: middle line from the vref_force pin
+* ----------------------------------------------------------------------------
+
+XFN   vref_force  force    wblr1  vss  sg13_lv_nmos  w=1.0u  l=0.13u
+XFP   vref_force  force_n  wblr1  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+
+.ends ref_gen

@@ -1,0 +1,136 @@
+.. ===========================================================================
+.. design_review.rst   findings of the column design review
+.. ===========================================================================
+
+=====================================
+domgain design review of the column
+=====================================
+
+1 Findings
+==========
+
+The column plan was reviewed before circuit design by reviewers who had no part in
+it and who read only the specification, the plan and the locked limits. The table
+below lists each finding with its failing case, its severity, the fix taken into the
+plan and the test or run that covers it. A finding that the first transistor-level
+column does not cover yet names the part that will bring its test; those parts
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ST gate tunnelling with the channel inverted (2.5 nA at 1.32 V, ff, 85 C)
+       drains a 1.2 V level by hundreds of mV in 30 us.
+     - high
+     - Row read source line RSL at VDD in the hold, VSS only while the row is
+       accessed; MIM storage capacitor of at least four times the ST gate.
+     - leakage bench (2.50 nA, 81 pA at 0.7 V, 17 pA at 0.5 V; 378 mV lost with
+       RSL low, 6.6 mV with RSL high), retention bench
+   * - 2
+     - A 16-flop sequencer on a 120 MHz phase clock draws about 67 uW.
+     - high
+     - CLK at three times the access rate with both edges, input latches,
+       a two- or three-flop counter, clock-gated result registers.
+     - power bench with the logic as cells
+   * - 3
+     - Precharge and share switched on one edge fight through the share switches.
+     - high
+     - Non-overlap inside level_gen and ref_gen, 100 ps or more at every corner.
+     - pattern bench (share_gap_ps at every corner)
+   * - 4
+     - The compare window is shorter than the race, and an unresolved compare
+       keeps the previous bit.
+     - high
+     - n-channel precharge one threshold below VDD, latch footer fired from sae,
+       output latch reset in every precharge.
+     - cycle bench, levels bench
+   * - 5
+     - The read-chain sigma left out the RT pair and the current-factor terms.
+     - high
+     - Sigma budgeted at each reference with every kit mismatch term, sense
+       amplifier offset measured at R01, R12 and R23.
+     - levels bench (mismatch_read), sa_offset bench
+   * - 6
+     - A configuration of kind models runs no DRC, LVS or extraction.
+     - high
+     - A locked column_core configuration of kind analog once the core is drawn.
+     - pending: drawn core (column_core)
+   * - 7
+     - The model-drift row is ill-posed where the drift is tiny.
+     - medium
+     - Tight transient tolerances, the kit's fixed conductance in the model,
+       absolute drift printed beside the error.
+     - pending: model and its bench
+   * - 8
+     - The uniform baseline sits below the sensing floor.
+     - medium
+     - Uniform spacing from the sensing floor to VDD.
+     - allocation generator (prints the uniform hold beside the allocated one);
+       pending: model bench for the allocation_gain row
+   * - 9
+     - The margin-mode edge search cannot locate L0.
+     - medium
+     - Search stated for L1 to L3, L0 tested by one compare at the floor.
+     - pending: sequencer margin mode, its bench and the datasheet procedure
+   * - 10
+     - Clocking through two 60 us holds and a seven-step cycle search break the
+       CPU budget.
+     - medium
+     - CLK stopped and REQ low in holds with a bounded step, five runs at most
+       for each cycle search.
+     - CI run (bench times printed)
+   * - 11
+     - Registered one-hot row enables alone exceed the logic budget.
+     - high
+     - Static decode of the latched address gated in each row driver by
+       column-wide strobes.
+     - power bench
+   * - 12
+     - Four RSL swings and a 48-gate reference WWL in every read break the read
+       energy.
+     - high
+     - Reference RSLs tied to VSS, energies counted as 0.55 pJ a write and 1.2 pJ
+       a read, power bench on the first netlist.
+     - power bench
+   * - 13
+     - The current-race latch cannot meet the R23 offset and the race time
+       together without a tail.
+     - high
+     - Matched latch footer fired a fixed delay after sae, pair and precharge pair
+       sized for offset.
+     - sa_offset bench, cycle bench
+   * - 14
+     - A dummy cell's floating inner node remembers the previous compare.
+     - high
+     - Every dummy inner node reset to VSS in each precharge, rows read in order
+       so that L1 and L2 reads follow L0 reads.
+     - pattern bench
+   * - 15
+     - The model's and the transistors' drift were taken in different states of
+       the storage node.
+     - medium
+     - Lift map, read-state capacitance and leakage at the hold voltage in the
+       model, drift stated in read-state volts.
+     - pending: model and its bench
+
+2 Notes on finding 1
+====================
+
+The leakage bench (benches/leakage.sp, one cell at ff, 85 C, 1.32 V, storage node
+forced by a source) reproduces the gate currents of finding 1 exactly: 2.50 nA at
+1.32 V, 81 pA at 0.7 V and 17 pA at 0.5 V with RSL at VSS. Its 30 us transient holds
+differ in detail from the review's one-cell figures, because this cell has a 32 fF
+storage capacitor and the review's had 16 fF. With RSL at VSS a 1.2 V level loses
+378 mV (the review gave 354 mV for 16 fF; the same transient with a 16 fF capacitor
+loses 441 mV here, and the review's cell netlist is not available to trace the
+remaining difference). With RSL at VDD the same level loses 6.6 mV with WBL at VSS
+and 4.2 mV with WBL at VDD, against 11 mV in the review, because the storage
+capacitor is twice as large. The conclusion of the finding holds: with RSL raised in
+the hold the loss is a few mV and not hundreds.

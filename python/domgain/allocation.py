@@ -1,0 +1,387 @@
+# ============================================================================
+# allocation.py   storage and reference level allocation
+# ============================================================================
+
+"""Levels and references that reach their bounds at the same time.
+
+Each stored level drifts in the hold as
+
+    dVh/dt = -I(Vh) / Ch(Vh)
+
+where Vh is the storage node in the hold (RSL at VDD, so the node is lifted
+above its written read-state value Vr), I is the current leaving the node
+and Ch the node's capacitance in that state.  Charge conservation maps
+Vr to Vh when RSL rises and back when it falls (the lift map).  A level is
+read against the references on either side, so at the end of a hold of
+length T it must stay a margin m_hold inside them under the worse WBL state,
+and when written it must lie a margin m_read from both (the mismatch margin
+at the slow corner).  The allocation finds the longest T for which the four
+levels and three references fit between 0 and VDD with R01 no lower than the
+sensing floor, which places every level on its bound at that same T.
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+WBL_STATES = ("high_wbl0", "high_wbl1")
+LEVELS = ("L0", "R01", "L1", "R12", "L2", "R23", "L3")
+
+
+class TableError(Exception):
+    """A leakage table is missing, garbled or not of the hold states needed."""
+
+
+# ----------------------------------------------------------------------------
+# Cell model from one leakage table
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Cell:
+    vdd: float
+    sn_v: np.ndarray
+    current_a: dict
+    c_hold_v: np.ndarray
+    c_hold_f: np.ndarray
+    lift_read_v: np.ndarray
+    lift_hold_v: np.ndarray
+    check: dict
+
+    def hold_rate(self, volts, state):
+        """dVh/dt in the hold."""
+        current = np.interp(volts, self.sn_v, self.current_a[state])
+        return -current / np.interp(volts, self.c_hold_v, self.c_hold_f)
+
+    def lift(self, read_v):
+        return float(np.interp(read_v, self.lift_read_v, self.lift_hold_v))
+
+    def unlift(self, hold_v):
+        return float(np.interp(hold_v, self.lift_hold_v, self.lift_read_v))
+
+    def after_hold(self, read_v, seconds, state):
+        """The read-state level after a hold of this length."""
+        if seconds <= 0:
+            return float(read_v)
+        solution = solve_ivp(lambda time, v: self.hold_rate(v, state), (0.0, seconds), [self.lift(read_v)],
+                             method="LSODA", rtol=1e-8, atol=1e-9)
+        if not solution.success:
+            raise TableError(f"the hold of {read_v:.3f} V could not be integrated ({solution.message})")
+        return self.unlift(float(solution.y[0, -1]))
+
+    def extreme(self, read_v, seconds, side):
+        """The lowest (side -1) or highest (side +1) level over both WBL states, the written level included."""
+        values = [read_v] + [self.after_hold(read_v, seconds, state) for state in WBL_STATES]
+        return max(values) if side > 0 else min(values)
+
+
+def load_cell(path):
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path} is missing") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path} is not a leakage table ({error})") from None
+    try:
+        sn = np.asarray(record["sn_v"], float)
+        current = {state: np.asarray(record["current_a"][state]["total"], float) for state in WBL_STATES}
+        capacitance = record["capacitance_f"]
+        c_v = np.asarray(capacitance["sn_v"], float)
+        c_hold = np.asarray(capacitance["rsl_high"], float)
+        hold = record["hold"]
+        read_v = np.asarray(hold["high_wbl0"]["start_v"], float)
+        lifted_v = np.asarray(hold["high_wbl0"]["lifted_v"], float)
+        check = {state: (np.asarray(hold[state]["start_v"], float), np.asarray(hold[state]["end_v"], float)) for state in WBL_STATES}
+        vdd = float(record["vdd"])
+        seconds = float(record["hold_seconds"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{path} lacks a part of the leakage table ({error!r})") from None
+    arrays = [sn, c_v, c_hold, read_v, lifted_v, *current.values()]
+    if any(array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)) for array in arrays):
+        raise TableError(f"{path} holds an empty, short or non-finite column")
+    if len(sn) != len(current["high_wbl0"]) or len(sn) != len(current["high_wbl1"]) or len(c_v) != len(c_hold):
+        raise TableError(f"{path} has columns of unequal length")
+    if np.any(np.diff(sn) <= 0) or np.any(np.diff(c_v) <= 0) or np.any(np.diff(read_v) <= 0) or np.any(np.diff(lifted_v) <= 0):
+        raise TableError(f"{path} has a sweep or lift map that is not rising")
+    if np.any(c_hold <= 0):
+        raise TableError(f"{path} has a capacitance that is not positive")
+    cell = Cell(vdd, sn, current, c_v, c_hold, read_v, lifted_v, {"seconds": seconds, **check})
+    return cell
+
+
+def model_error_mv(cell):
+    """Largest gap between the model's hold and the bench's transient hold, in mV."""
+    worst = 0.0
+    seconds = cell.check["seconds"]
+    for state in WBL_STATES:
+        start, end = cell.check[state]
+        for level, measured in zip(start, end):
+            worst = max(worst, abs(cell.after_hold(level, seconds, state) - measured))
+    return 1e3 * worst
+
+
+# ----------------------------------------------------------------------------
+# Allocation
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Rules:
+    floor_v: float
+    read_margin_v: float
+    hold_margin_v: float
+    top_fraction: float
+
+
+def _lowest_level(cells, rules, seconds, reference):
+    """The lowest written fraction that stays above this reference fraction."""
+
+    def short(fraction):
+        return max(reference * cell.vdd + rules.hold_margin_v - cell.extreme(fraction * cell.vdd, seconds, -1) for cell in cells)
+
+    least = reference + max(rules.read_margin_v / cell.vdd for cell in cells)
+    if short(least) <= 0:
+        return least
+    if short(1.0) > 0:
+        return math.inf
+    return brentq(short, least, 1.0, xtol=1e-7)
+
+
+def _reference_above(cells, rules, seconds, level):
+    return max(max(level + rules.read_margin_v / cell.vdd, (cell.extreme(level * cell.vdd, seconds, 1) + rules.hold_margin_v) / cell.vdd)
+               for cell in cells)
+
+
+def pack(cells, rules, seconds):
+    """Fractions of VDD placed from the bottom for a hold of this length, or None if L3 does not fit."""
+    placed = {"L0": 0.0}
+    placed["R01"] = max(max(rules.floor_v / cell.vdd for cell in cells), _reference_above(cells, rules, seconds, 0.0))
+    for level, reference, above in (("L1", "R01", "R12"), ("L2", "R12", "R23")):
+        placed[level] = _lowest_level(cells, rules, seconds, placed[reference])
+        if not math.isfinite(placed[level]):
+            return None
+        placed[above] = _reference_above(cells, rules, seconds, placed[level])
+    if _lowest_level(cells, rules, seconds, placed["R23"]) > rules.top_fraction:
+        return None
+    placed["L3"] = rules.top_fraction
+    return placed
+
+
+def allocate(cells, rules, shortest=1e-7, longest=1.0):
+    """The longest hold that the levels allow, and the levels for it."""
+    if pack(cells, rules, shortest) is None:
+        raise TableError("no allocation fits even without a hold: the margins or the floor leave no room")
+    low, high = math.log(shortest), math.log(longest)
+    if pack(cells, rules, longest) is not None:
+        return longest, pack(cells, rules, longest)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if pack(cells, rules, math.exp(middle)) is None:
+            high = middle
+        else:
+            low = middle
+    seconds = math.exp(low)
+    return seconds, pack(cells, rules, seconds)
+
+
+def uniform(rules, floor_fraction):
+    """Even spacing from the sensing floor to the top level."""
+    step = (rules.top_fraction - floor_fraction) / 5
+    return {"L0": 0.0, **{name: floor_fraction + step * k for k, name in enumerate(LEVELS[1:])}}
+
+
+def retention(cells, rules, placed, longest=1.0):
+    """The first time at which a level of this placement reaches its bound."""
+
+    def fits(seconds):
+        for cell in cells:
+            volts = {name: placed[name] * cell.vdd for name in LEVELS}
+            for level, below, above in (("L0", None, "R01"), ("L1", "R01", "R12"), ("L2", "R12", "R23"), ("L3", "R23", None)):
+                if below and cell.extreme(volts[level], seconds, -1) < volts[below] + rules.hold_margin_v:
+                    return False
+                if above and cell.extreme(volts[level], seconds, 1) > volts[above] - rules.hold_margin_v:
+                    return False
+        return True
+
+    if not fits(0.0):
+        return 0.0
+    if fits(longest):
+        return longest
+    low, high = math.log(1e-9), math.log(longest)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if fits(math.exp(middle)) else (low, middle)
+    return math.exp(low)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor ratios
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Parasitics:
+    """Fixed capacitance on each shared line, besides the drawn MIMs and the node."""
+
+    cell_segment_f: float
+    reference_line_f: float
+    switch_node_f: float
+    mim_area_f_per_um2: float = 1.5e-15
+    mim_perimeter_f_per_um: float = 40e-18
+    mim_min_um: float = 1.5
+
+
+def node_charge(capacitance_v, capacitance_f, volts):
+    """Charge taken by the storage node from 0 V to this voltage (read state)."""
+    grid = np.linspace(0.0, volts, 201)
+    return float(np.trapezoid(np.interp(grid, capacitance_v, capacitance_f), grid))
+
+
+def mim_side(capacitance, parasitics):
+    """Side of a square MIM of this capacitance, on a 5 nm grid."""
+    area, perimeter = parasitics.mim_area_f_per_um2, parasitics.mim_perimeter_f_per_um
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
+    if side < parasitics.mim_min_um:
+        raise TableError(f"a MIM of {capacitance * 1e15:.2f} fF is under the smallest drawn size")
+    return round(side / 0.005) * 0.005
+
+
+def mim_value(side, parasitics):
+    return parasitics.mim_area_f_per_um2 * side ** 2 + parasitics.mim_perimeter_f_per_um * 4 * side
+
+
+def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v):
+    """MIM sizes of the level segments and the reference dividers.
+
+    A written level is the charge share of the precharged capacitors with the
+    node; the written voltage is the target plus the WWL-fall coupling, which
+    the references see too.  Segment A alone gives L1 and A with B gives L2.
+    R01 shares a divider capacitor precharged to VDD into its line at 0 V,
+    and R12 and R23 share their lines precharged to VDD into a divider
+    capacitor at 0 V, which takes the least capacitance for levels above
+    VDD/2.
+    """
+
+    def charge(volts):
+        return node_charge(capacitance_v, capacitance_f, volts)
+
+    written = {name: min(placed[name] * vdd + coupling_v, vdd) for name in LEVELS}
+    total_fixed = parasitics.cell_segment_f
+
+    # L1 is A shared into B, the segment and the node; L2 is A and B shared
+    # into the segment and the node; the node starts at 0 V in both
+    v1, v2 = written["L1"], written["L2"]
+    k1 = (total_fixed * v1 + charge(v1)) / (vdd - v1)
+    g1 = v1 / (vdd - v1)
+    k2 = (total_fixed * v2 + charge(v2)) / (vdd - v2)
+    a = (k1 + g1 * k2) / (1 + g1) - parasitics.switch_node_f
+    b = k2 - a - 2 * parasitics.switch_node_f
+    if a <= 0 or b <= 0:
+        raise TableError("the level targets give a segment of no capacitance")
+    sizes = {"seg_a": mim_side(a, parasitics), "seg_b": mim_side(b, parasitics)}
+
+    line = parasitics.reference_line_f
+    v01 = written["R01"]
+    c01 = (line * v01 + charge(v01)) / (vdd - v01) - parasitics.switch_node_f
+    sizes["ref01"] = mim_side(c01, parasitics)
+    for name, key in (("R12", "ref12"), ("R23", "ref23")):
+        volts = written[name]
+        # line and node precharged to vdd, divider at 0 V
+        divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f
+        sizes[key] = mim_side(divider, parasitics)
+    return sizes, written
+
+
+def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics):
+    """Written levels that these drawn sizes give, from the same charge balance."""
+
+    def share(high_f, low_f, node_start):
+        def balance(volts):
+            node = node_charge(capacitance_v, capacitance_f, volts) - node_charge(capacitance_v, capacitance_f, node_start)
+            return high_f * (volts - vdd) + low_f * volts + node
+        return brentq(balance, 0.0, vdd)
+
+    node = parasitics.switch_node_f
+    a, b = mim_value(sizes["seg_a"], parasitics) + node, mim_value(sizes["seg_b"], parasitics) + node
+    fixed, line = parasitics.cell_segment_f, parasitics.reference_line_f
+    return {
+        "L1": share(a, b + fixed, 0.0),
+        "L2": share(a + b, fixed, 0.0),
+        "R01": share(mim_value(sizes["ref01"], parasitics) + node, line, 0.0),
+        "R12": share(line, mim_value(sizes["ref12"], parasitics) + node, vdd),
+        "R23": share(line, mim_value(sizes["ref23"], parasitics) + node, vdd),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def include_text(sizes, placed, seconds, uniform_seconds, sources):
+    lines = [
+        "* " + "=" * 76,
+        "* allocation.spice   drawn MIM sizes of the level allocation",
+        "* " + "=" * 76,
+        "",
+        "* Generated by python/domgain/allocation.py (make allocation) from",
+        *[f"* {source}" for source in sources],
+        "* Do not edit: run the generator again.",
+        "*",
+        "* Target levels as fractions of VDD, read state, after the WWL fall:",
+        "*   " + "  ".join(f"{name} {placed[name]:.4f}" for name in LEVELS),
+        f"* Longest hold with every level inside its bounds: {seconds * 1e6:.1f} us",
+        f"* (uniform spacing from the floor: {uniform_seconds * 1e6:.1f} us)",
+        "",
+    ]
+    for key, side in sizes.items():
+        lines.append(f".param {key + '_side':<14s} = {side:.3f}u")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="level allocation from leakage tables")
+    parser.add_argument("tables", nargs="+", help="leakage tables (leakage.json) at the fast, hot corner")
+    parser.add_argument("--capacitance", required=True, help="leakage table at the typical corner, for the node's charge")
+    parser.add_argument("--floor", type=float, required=True, help="sensing floor in volts")
+    parser.add_argument("--read-margin", type=float, required=True, help="margin to each reference when written, volts")
+    parser.add_argument("--hold-margin", type=float, required=True, help="margin to each reference after the hold, volts")
+    parser.add_argument("--coupling", type=float, required=True, help="WWL-fall coupling onto the node, volts")
+    parser.add_argument("--cell-segment", type=float, required=True, help="fixed capacitance of the cell segment, farads")
+    parser.add_argument("--reference-line", type=float, required=True, help="fixed capacitance of a reference line, farads")
+    parser.add_argument("--switch-node", type=float, required=True, help="switch junctions on each segment or divider node, farads")
+    parser.add_argument("--output", required=True, help="generated SPICE include")
+    args = parser.parse_args(argv)
+    try:
+        cells = [load_cell(path) for path in args.tables]
+        typical = load_cell(args.capacitance)
+        rules = Rules(args.floor, args.read_margin, args.hold_margin, 1.0 - args.coupling / min(cell.vdd for cell in cells))
+        seconds, placed = allocate(cells, rules)
+        floor_fraction = max(args.floor / cell.vdd for cell in cells)
+        baseline = uniform(rules, floor_fraction)
+        baseline_seconds = retention(cells, rules, baseline)
+        parasitics = Parasitics(args.cell_segment, args.reference_line, args.switch_node)
+        raw = json.loads(Path(args.capacitance).read_text())["capacitance_f"]
+        c_v, c_f = np.asarray(raw["sn_v"], float), np.asarray(raw["rsl_low"], float)
+        sizes, written = capacitors(placed, typical.vdd, c_v, c_f, parasitics, args.coupling)
+        drawn = achieved(sizes, typical.vdd, c_v, c_f, parasitics)
+    except TableError as error:
+        sys.exit(f"allocation: {error}")
+    sources = [Path(path).name for path in [*args.tables, args.capacitance]]
+    Path(args.output).write_text(include_text(sizes, placed, seconds, baseline_seconds, sources))
+    for cell in cells:
+        print(f"model_error_{cell.vdd:.2f}v_mv = {model_error_mv(cell):.4g}")
+    print(f"retention_us = {seconds * 1e6:.6g}")
+    print(f"uniform_retention_us = {baseline_seconds * 1e6:.6g}")
+    for name in LEVELS:
+        print(f"{name.lower()}_fraction = {placed[name]:.5f}")
+    for name, volts in drawn.items():
+        print(f"{name.lower()}_drawn_error_mv = {1e3 * (volts - written[name]):.4g}")
+
+
+if __name__ == "__main__":
+    main()

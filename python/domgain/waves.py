@@ -1,0 +1,162 @@
+# ============================================================================
+# waves.py   waveform measurements of the column benches
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    """A waveform file or signal is missing, garbled, or does not show the expected events."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """{name: array} of a wrdata file written with wr_vecnames and wr_singlescale; 'time' is the scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) < 2 or len(set(names)) != len(names):
+        raise WaveError(f"{path} has no header of unique vector names")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveError(f"{path} has a line that is not numbers ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise WaveError(f"{path} is short, ragged or holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveError(f"{path} has a scale that does not rise")
+    waves = {name.lower(): table[:, k] for k, name in enumerate(names)}
+    waves["time"] = waves.pop(names[0].lower())
+    return waves
+
+
+def signal(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveError(f"the waveforms hold no signal {name}") from None
+
+
+# ----------------------------------------------------------------------------
+# Edges and levels
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level, rising):
+    """Times at which the signal crosses the level upward (rising) or downward, interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, values, when):
+    return float(np.interp(when, time, values))
+
+
+def high_at(waves, names, when, threshold):
+    """The names whose signal is above the threshold at this time."""
+    return [name for name in names if value_at(waves["time"], signal(waves, name), when) > threshold]
+
+
+def one_high(waves, names, when, threshold, what):
+    found = high_at(waves, names, when, threshold)
+    if len(found) != 1:
+        raise WaveError(f"{len(found)} of the {what} are high at {when * 1e9:.3f} ns, where exactly one must be")
+    return names.index(found[0])
+
+
+# ----------------------------------------------------------------------------
+# Column events
+# ----------------------------------------------------------------------------
+
+def column_names(prefix="xcol"):
+    return {
+        "wwl_en": f"{prefix}.wwl_en_b",
+        "rwl_en": f"{prefix}.rwl_en_b",
+        "code": [f"{prefix}.t{k}_b" for k in (1, 2, 3)],
+        "sel": [f"{prefix}.sel{r}_b" for r in range(16)],
+        "refsel": [f"{prefix}.refsel{k}_b" for k in range(3)],
+        "cell": [f"{prefix}.xcell{r}.sn" for r in range(16)],
+        "ref": [f"{prefix}.xref{k}.sn" for k in range(3)],
+    }
+
+
+def writes(waves, vdd, names):
+    """(time, row, level) of every write, read at the rising WWL strobe."""
+    found = []
+    for when in crossings(waves["time"], signal(waves, names["wwl_en"]), vdd / 2, True):
+        row = one_high(waves, names["sel"], when, vdd / 2, "row selects")
+        level = len(high_at(waves, names["code"], when, vdd / 2))
+        found.append((float(when), row, level))
+    return found
+
+
+def compares(waves, vdd, names, lead=20e-12):
+    """(time, row, reference, cell volts, reference volts) of every compare, sampled just before the RWL strobe."""
+    found = []
+    for when in crossings(waves["time"], signal(waves, names["rwl_en"]), vdd / 2, True):
+        row = one_high(waves, names["sel"], when, vdd / 2, "row selects")
+        reference = one_high(waves, names["refsel"], when, vdd / 2, "reference selects")
+        sample = when - lead
+        cell = value_at(waves["time"], signal(waves, names["cell"][row]), sample)
+        volts = value_at(waves["time"], signal(waves, names["ref"][reference]), sample)
+        found.append((float(when), row, reference, cell, volts))
+    return found
+
+
+def read_margins(write_events, compare_events):
+    """Signed margin of each compare, in volts: positive when the cell lies on its written level's side."""
+    margins = []
+    for when, row, reference, cell, volts in compare_events:
+        written = [level for time, written_row, level in write_events if written_row == row and time < when]
+        if not written:
+            raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
+        above = written[-1] > reference
+        margins.append((when, row, reference, (cell - volts) if above else (volts - cell)))
+    return margins
+
+
+def bursts(events, pause):
+    """Split time-ordered events where they are more than 'pause' apart."""
+    groups = []
+    for event in events:
+        if groups and event[0] - groups[-1][-1][0] <= pause:
+            groups[-1].append(event)
+        else:
+            groups.append([event])
+    return groups
+
+
+def nonoverlap_gaps(time, precharge, share, vdd):
+    """Every gap, in seconds, between one enable falling through VDD/2 and the other rising through it.
+
+    A negative gap is an overlap.  Each rising edge of either enable is paired
+    with the last falling edge of the other one before it; a rise with no
+    such fall is an overlap of the full pulse.
+    """
+    gaps = []
+    for rising, falling in ((share, precharge), (precharge, share)):
+        rises = crossings(time, rising, vdd / 2, True)
+        falls = crossings(time, falling, vdd / 2, False)
+        for when in rises:
+            if value_at(time, falling, when) > vdd / 2:
+                later = falls[falls > when]
+                gaps.append(-(float(later[0]) - when) if later.size else -math.inf)
+                continue
+            before = falls[falls < when]
+            if before.size:
+                gaps.append(float(when - before[-1]))
+    return gaps

@@ -1,0 +1,106 @@
+# ============================================================================
+# test_waves.py   waveform measurements against known answers
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from domgain import waves as w
+from domgain import column_post
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def pulse(time, start, stop, high=VDD, edge=20e-12):
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - stop) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def test_crossings_of_a_ramp_find_the_exact_time_and_direction():
+    time = np.linspace(0, 4e-9, 401)
+    values = pulse(time, 1e-9, 3e-9, edge=1e-9)
+    rising = w.crossings(time, values, 0.6, True)
+    falling = w.crossings(time, values, 0.6, False)
+    assert rising == pytest.approx([1.5e-9], abs=1e-13)
+    assert falling == pytest.approx([3.5e-9], abs=1e-13)
+
+
+def test_reader_refuses_missing_garbled_and_ragged_files(tmp_path):
+    with pytest.raises(w.WaveError, match="missing"):
+        w.read_wrdata(tmp_path / "none.dat")
+    with pytest.raises(w.WaveError, match="not numbers"):
+        w.read_wrdata(CASES / "wrdata_garbled.dat")
+    with pytest.raises(w.WaveError):
+        w.read_wrdata(CASES / "wrdata_ragged.dat")
+
+
+def column_waves(level, cell_volts, reference, reference_volts, extra_sel=None):
+    """One write of a level into row 3, then one compare of row 3 against one reference."""
+    time = np.linspace(0, 40e-9, 4001)
+    names = w.column_names()
+    waves = {"time": time}
+    for name in names["sel"] + names["refsel"] + names["code"] + names["cell"] + names["ref"]:
+        waves[name] = np.zeros_like(time)
+    waves[names["sel"][3]] = np.full_like(time, VDD)
+    if extra_sel is not None:
+        waves[names["sel"][extra_sel]] = np.full_like(time, VDD)
+    waves[names["wwl_en"]] = pulse(time, 4e-9, 10e-9)
+    for k in range(level):
+        waves[names["code"][k]] = pulse(time, 1e-9, 12e-9)
+    waves[names["rwl_en"]] = pulse(time, 26e-9, 28e-9)
+    waves[names["refsel"][reference]] = np.full_like(time, VDD)
+    waves[names["cell"][3]] = np.full_like(time, cell_volts)
+    waves[names["ref"][reference]] = np.full_like(time, reference_volts)
+    waves["xcol.xlevel.pch_on"] = VDD - pulse(time, 4e-9, 16e-9)
+    waves["xcol.xlevel.share_on"] = pulse(time, 4.2e-9, 15.85e-9)
+    waves["xcol.xref.pch_on"] = VDD - pulse(time, 20e-9, 24e-9)
+    waves["xcol.xref.share_on"] = pulse(time, 20.3e-9, 23.6e-9)
+    return waves
+
+
+def test_a_write_is_read_as_its_row_and_level():
+    found = w.writes(column_waves(2, 0.8, 1, 0.72), VDD, w.column_names())
+    assert [(row, level) for _, row, level in found] == [(3, 2)]
+
+
+def test_margin_sign_follows_the_written_level():
+    names = w.column_names()
+    above = column_waves(2, 0.80, 1, 0.72)
+    margins = w.read_margins(w.writes(above, VDD, names), w.compares(above, VDD, names))
+    assert margins[0][3] == pytest.approx(0.08, abs=1e-9)
+    below = column_waves(1, 0.80, 1, 0.72)
+    margins = w.read_margins(w.writes(below, VDD, names), w.compares(below, VDD, names))
+    assert margins[0][3] == pytest.approx(-0.08, abs=1e-9)
+
+
+def test_two_selected_rows_are_an_error():
+    with pytest.raises(w.WaveError, match="exactly one"):
+        w.compares(column_waves(2, 0.8, 1, 0.72, extra_sel=5), VDD, w.column_names())
+
+
+def test_gaps_take_the_worst_edge_in_either_order():
+    time = np.linspace(0, 20e-9, 20001)
+    precharge = VDD - pulse(time, 4e-9, 12e-9)
+    share = pulse(time, 4.2e-9, 11.85e-9)
+    assert min(w.nonoverlap_gaps(time, precharge, share, VDD)) == pytest.approx(150e-12, abs=2e-12)
+    share = pulse(time, 4.15e-9, 11.8e-9)
+    assert min(w.nonoverlap_gaps(time, precharge, share, VDD)) == pytest.approx(150e-12, abs=2e-12)
+    overlap = pulse(time, 3.9e-9, 11.8e-9)
+    assert min(w.nonoverlap_gaps(time, precharge, overlap, VDD)) < 0
+
+
+def test_post_figures_of_a_known_run():
+    found = column_post.figures(column_waves(3, 1.0, 2, 0.9), VDD)
+    assert found["compares"] == 1
+    assert found["read_margin_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert found["share_gap_ps"] == pytest.approx(150.0, abs=3)
+
+
+def test_bursts_split_at_long_pauses():
+    events = [(0.0,), (1e-8,), (5e-6,), (5.01e-6,), (9e-5,)]
+    assert [len(group) for group in w.bursts(events, 1e-6)] == [2, 2, 1]
