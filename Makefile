@@ -10,6 +10,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all pattern test unit signoff venv logic cosim leakage allocation clean
 
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
+RTL_PROGRAMS  := pattern retention levels
+CELL_PROGRAMS := power cycle_read cycle_write
+
 all: pattern
 
 # ----------------------------------------------------------------------------
@@ -22,6 +27,33 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 venv: $(PYTHON)
+
+# ----------------------------------------------------------------------------
+# Logic: the sequencer as kit cells, and the d_cosim testers
+# ----------------------------------------------------------------------------
+
+build/logic/sequencer.spice: $(SEQUENCER_RTL) flow/synth.tcl flow/sequencer_cells_map.v python/domgain/sequencer_netlist.py | $(PYTHON)
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c flow/synth.tcl
+	$(PYTHON) -m domgain.sequencer_netlist build/logic/sequencer.json $(STDCELL_SPICE) $@
+
+build/cosim/cosim_rtl_%.vvp: benches/cosim_rtl.sv benches/tester.sv $(SEQUENCER_RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -P'domgain_cosim_rtl.PROGRAM="$*"' -o $@ benches/cosim_rtl.sv benches/tester.sv $(SEQUENCER_RTL)
+
+build/cosim/cosim_cells_%.vvp: benches/cosim_cells.sv benches/tester.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -P'domgain_cosim_cells.PROGRAM="$*"' -o $@ benches/cosim_cells.sv benches/tester.sv
+
+build/stimulus/%.sp: benches/stimulus.sv benches/tester.sv python/domgain/stimulus.py | $(PYTHON)
+	mkdir -p build/stimulus
+	iverilog -g2012 -P'domgain_stimulus.PROGRAM="$*"' -o build/stimulus/$*.vvp benches/stimulus.sv benches/tester.sv
+	cd build/stimulus && vvp -n $*.vvp +table=$*.txt > $*.log
+	$(PYTHON) -m domgain.stimulus build/stimulus/$*.txt $@
+
+logic: build/logic/sequencer.spice build/stimulus/retention.sp
+
+cosim: $(RTL_PROGRAMS:%=build/cosim/cosim_rtl_%.vvp) $(CELL_PROGRAMS:%=build/cosim/cosim_cells_%.vvp)
 
 # ----------------------------------------------------------------------------
 # Benches

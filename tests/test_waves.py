@@ -15,6 +15,12 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 
 
+@pytest.fixture(autouse=True)
+def no_ramp(monkeypatch):
+    """The synthetic waveforms have no supply ramp to skip."""
+    monkeypatch.setattr(w, "SETTLED", 0.0)
+
+
 def pulse(time, start, stop, high=VDD, edge=20e-12):
     rise = np.clip((time - start) / edge, 0, 1)
     fall = np.clip((time - stop) / edge, 0, 1)
@@ -104,3 +110,36 @@ def test_post_figures_of_a_known_run():
 def test_bursts_split_at_long_pauses():
     events = [(0.0,), (1e-8,), (5e-6,), (5.01e-6,), (9e-5,)]
     assert [len(group) for group in w.bursts(events, 1e-6)] == [2, 2, 1]
+
+
+def test_rdata_is_sampled_at_falling_clock_with_valid():
+    time = np.linspace(0, 20e-9, 2001)
+    waves = {"time": time, "clk": pulse(time, 2e-9, 4e-9) + pulse(time, 6e-9, 8e-9),
+             "valid": pulse(time, 5e-9, 9e-9), "rdata1": pulse(time, 5e-9, 20e-9), "rdata0": np.zeros_like(time)}
+    assert w.rdata_samples(waves, VDD) == [(pytest.approx(8e-9, abs=2e-11), 2)]
+
+
+def test_read_errors_pair_reads_with_results_in_order():
+    writes = [(1e-9, 3, 2), (2e-9, 4, 1)]
+    starts = [(10e-9, 3), (20e-9, 4)]
+    assert w.read_errors(writes, starts, [(15e-9, 2), (25e-9, 1)]) == []
+    assert w.read_errors(writes, starts, [(15e-9, 2), (25e-9, 3)]) == [(20e-9, 4, 1, 3)]
+    assert w.read_errors(writes, starts, [(15e-9, 2)]) == [(20e-9, 4, 1, None)]
+    with pytest.raises(w.WaveError, match="before any write"):
+        w.read_errors(writes, [(0.5e-9, 3)], [])
+
+
+def test_reader_keeps_the_last_of_repeated_times_and_refuses_reversal(tmp_path):
+    (tmp_path / "twice.dat").write_text(" time a\n 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    waves = w.read_wrdata(tmp_path / "twice.dat")
+    assert list(waves["time"]) == [0, 1e-9, 2e-9] and list(waves["a"]) == [1, 3, 4]
+    (tmp_path / "back.dat").write_text(" time a\n 0 1\n 2e-9 2\n 1e-9 3\n")
+    with pytest.raises(w.WaveError, match="goes back"):
+        w.read_wrdata(tmp_path / "back.dat")
+
+
+def test_events_during_the_supply_ramp_are_ignored(monkeypatch):
+    monkeypatch.setattr(w, "SETTLED", 15e-9)
+    waves = column_waves(2, 0.8, 1, 0.72)
+    assert w.writes(waves, VDD, w.column_names()) == []
+    assert len(w.compares(waves, VDD, w.column_names())) == 1

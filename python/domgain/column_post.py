@@ -12,7 +12,12 @@ HOLD_PAUSE = 1e-6
 GAP_PAIRS = (("xcol.xlevel.pch_on", "xcol.xlevel.share_on"), ("xcol.xref.pch_on", "xcol.xref.share_on"))
 
 
-def figures(data, vdd):
+def figures(data, vdd, holds=False):
+    """Read margins and share gaps; with the logic as cells also the wrong reads.
+
+    With holds, the reads come in bursts after holds of 30 us and 60 us in
+    turn, and the wrong reads are counted for each length.
+    """
     names = w.column_names()
     write_events = w.writes(data, vdd, names)
     compare_events = w.compares(data, vdd, names)
@@ -26,10 +31,23 @@ def figures(data, vdd):
             found[f"read_margin_burst{index}_mv"] = 1e3 * min(margin for *_, margin in group)
     gaps = []
     for precharge, share in GAP_PAIRS:
-        gaps += w.nonoverlap_gaps(data["time"], w.signal(data, precharge), w.signal(data, share), vdd)
+        keep = data["time"] >= w.SETTLED
+        gaps += w.nonoverlap_gaps(data["time"][keep], w.signal(data, precharge)[keep], w.signal(data, share)[keep], vdd)
     if not gaps:
         raise w.WaveError("the run holds no precharge-to-share edge")
     found["share_gap_ps"] = 1e12 * min(gaps)
+    if "rdata1" in data:
+        starts = w.read_starts(compare_events)
+        wrong = w.read_errors(write_events, starts, w.rdata_samples(data, vdd))
+        found["errors"] = len(wrong)
+        found["reads"] = len(starts)
+        if holds:
+            bursts = w.bursts(starts, HOLD_PAUSE)
+            if len(bursts) % 2:
+                raise w.WaveError(f"the reads come in {len(bursts)} bursts, not in pairs of 30 us and 60 us holds")
+            for index, length in ((0, 30), (1, 60)):
+                times = {when for burst in bursts[index::2] for when, _ in burst}
+                found[f"errors_{length}us"] = sum(when in times for when, *_ in wrong)
     return found
 
 
@@ -37,8 +55,11 @@ def main():
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         sys.exit("column_post: SIGNOFF_DIR and SIGNOFF_VDD must be set by the bench")
+    holds = sys.argv[1:] == ["holds"]
+    if sys.argv[1:] and not holds:
+        sys.exit("column_post: the only argument is 'holds'")
     try:
-        found = figures(w.read_wrdata(Path(folder) / "column.dat"), float(vdd))
+        found = figures(w.read_wrdata(Path(folder) / "column.dat"), float(vdd), holds)
     except w.WaveError as error:
         sys.exit(f"column_post: {error}")
     for name, value in found.items():

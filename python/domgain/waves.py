@@ -33,8 +33,11 @@ def read_wrdata(path):
         raise WaveError(f"{path} has a line that is not numbers ({error})") from None
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
         raise WaveError(f"{path} is short, ragged or holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveError(f"{path} has a scale that does not rise")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise WaveError(f"{path} has a scale that goes back")
+    # ngspice can write a time point twice, at a breakpoint or at the end; the last copy is kept
+    table = table[np.append(steps > 0, True)]
     waves = {name.lower(): table[:, k] for k, name in enumerate(names)}
     waves["time"] = waves.pop(names[0].lower())
     return waves
@@ -51,8 +54,10 @@ def signal(waves, name):
 # Edges and levels
 # ----------------------------------------------------------------------------
 
-def crossings(time, values, level, rising):
-    """Times at which the signal crosses the level upward (rising) or downward, interpolated."""
+def crossings(time, values, level, rising, after=0.0):
+    """Times after 'after' at which the signal crosses the level upward (rising) or downward, interpolated."""
+    keep = time >= after
+    time, values = time[keep], values[keep]
     above = values > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -94,10 +99,14 @@ def column_names(prefix="xcol"):
     }
 
 
+# Strobes mean nothing while the supplies ramp, so events are taken after this.
+SETTLED = 15e-9
+
+
 def writes(waves, vdd, names):
     """(time, row, level) of every write, read at the rising WWL strobe."""
     found = []
-    for when in crossings(waves["time"], signal(waves, names["wwl_en"]), vdd / 2, True):
+    for when in crossings(waves["time"], signal(waves, names["wwl_en"]), vdd / 2, True, SETTLED):
         row = one_high(waves, names["sel"], when, vdd / 2, "row selects")
         level = len(high_at(waves, names["code"], when, vdd / 2))
         found.append((float(when), row, level))
@@ -107,7 +116,7 @@ def writes(waves, vdd, names):
 def compares(waves, vdd, names, lead=20e-12):
     """(time, row, reference, cell volts, reference volts) of every compare, sampled just before the RWL strobe."""
     found = []
-    for when in crossings(waves["time"], signal(waves, names["rwl_en"]), vdd / 2, True):
+    for when in crossings(waves["time"], signal(waves, names["rwl_en"]), vdd / 2, True, SETTLED):
         row = one_high(waves, names["sel"], when, vdd / 2, "row selects")
         reference = one_high(waves, names["refsel"], when, vdd / 2, "reference selects")
         sample = when - lead
@@ -160,3 +169,42 @@ def nonoverlap_gaps(time, precharge, share, vdd):
             if before.size:
                 gaps.append(float(when - before[-1]))
     return gaps
+
+
+# ----------------------------------------------------------------------------
+# Read data at the logic's outputs
+# ----------------------------------------------------------------------------
+
+def read_starts(compare_events, first_reference=1):
+    """(time, row) of every read, marked by its first compare against R12."""
+    return [(when, row) for when, row, reference, *_ in compare_events if reference == first_reference]
+
+
+def rdata_samples(waves, vdd, clock="clk", valid="valid", bits=("rdata1", "rdata0")):
+    """(time, value) of RDATA at every falling CLK edge at which VALID is high."""
+    time = waves["time"]
+    found = []
+    for when in crossings(time, signal(waves, clock), vdd / 2, False, SETTLED):
+        if value_at(time, signal(waves, valid), when) > vdd / 2:
+            value = sum((value_at(time, signal(waves, bit), when) > vdd / 2) << (len(bits) - 1 - k) for k, bit in enumerate(bits))
+            found.append((float(when), value))
+    return found
+
+
+def read_errors(write_events, starts, samples):
+    """(time, row, written level, read value or None) of every wrong or missing read.
+
+    The n-th RDATA sample belongs to the n-th read; a read whose sample never
+    came, or a sample taken before its read started, is wrong.
+    """
+    wrong = []
+    for index, (when, row) in enumerate(starts):
+        written = [level for time, written_row, level in write_events if written_row == row and time < when]
+        if not written:
+            raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
+        sample = samples[index] if index < len(samples) else None
+        if sample is None or sample[0] < when or sample[1] != written[-1]:
+            wrong.append((when, row, written[-1], None if sample is None else sample[1]))
+    if len(samples) > len(starts):
+        raise WaveError(f"{len(samples)} read results came back for {len(starts)} reads")
+    return wrong

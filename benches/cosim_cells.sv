@@ -1,0 +1,35 @@
+// ============================================================================
+// cosim_cells.sv   d_cosim top: tester alone, logic as cells
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module domgain_cosim_cells #(
+    parameter         PROGRAM   = "pattern",
+    parameter integer PERIOD_PS = 4000,
+    parameter integer START_PS  = 20000
+) (
+    // RDATA[1] RDATA[0] VALID CMP
+    input  logic [3:0]  from_logic,
+    // CLK RST_N REQ WE ADDR[3:0] WDATA[1:0] MARGIN
+    output logic [10:0] to_logic
+);
+
+    domgain_tester #(
+        .PROGRAM   (PROGRAM),
+        .PERIOD_PS (PERIOD_PS),
+        .START_PS  (START_PS)
+    ) tester (
+        .CLK    (to_logic[10]),
+        .RST_N  (to_logic[9]),
+        .REQ    (to_logic[8]),
+        .WE     (to_logic[7]),
+        .ADDR   (to_logic[6:3]),
+        .WDATA  (to_logic[2:1]),
+        .MARGIN (to_logic[0]),
+        .RDATA  (from_logic[3:2]),
+        .VALID  (from_logic[1]),
+        .CMP    (from_logic[0])
+    );
+
+endmodule

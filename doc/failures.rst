@@ -1,0 +1,117 @@
+.. ===========================================================================
+.. failures.rst   design failures met on the way, with cause and fix
+.. ===========================================================================
+
+======================
+domgain design failures
+======================
+
+Each entry is a failure met while the first transistor-level column was
+designed, with its cause and the fix taken. Entries are grouped by block.
+
+1 Cell and leakage
+==================
+
+1.1 Narrow hv write transistor with fA off-current
+   The kit's sg13_hv_nmos gave 3 fA of off-current at W 0.15 um and L 0.45 um,
+   against 7 pA at W 0.22 um and 0.2 pA at L 1 um, which no physical device
+   does. The model leaves its valid region below W 0.22 um at short L. The
+   write transistor is kept at W 0.4 um and L 0.5 um, where the off-current
+   rises smoothly with width (2.8 pA at ff, 85 C, mostly edge leakage).
+
+1.2 Write transistor too large for the word-line energy
+   A 1.0 x 0.6 um write transistor settled the node fast, but each of its
+   gates took 2.3 fF at 2.7 V, so the reference word line over 48 cells cost
+   about 1.6 pJ a read. It was cut to 0.4 x 0.5 um (0.93 fF a gate), which
+   still settles the node within 1 % in a phase at ss (10 kohm against 37 fF).
+
+1.3 Floating leakage sweep nodes in the lift map
+   The first lift map forced the storage node with .ic and uic, but the MIM
+   model's series resistor took the node back to the capacitor's internal
+   node at 0 V. The initial condition is now set on the capacitor's internal
+   node and the operating point is solved with it.
+
+1.4 Hold drift lost in the integration error
+   With reltol 1e-4 the 30 us hold transients drifted by up to 4 mV from
+   integration error alone, as much as the leakage. The hold now runs with
+   reltol 1e-5, abstol 1e-18 and vntol 1e-9.
+
+2 Level allocation and generators
+=================================
+
+2.1 Segment sizes diverged in the first solver
+   Solving segment A and B by fixed-point iteration oscillated, because the
+   charge of B enters L1 with a gain above one. The two charge balances are
+   now solved together in closed form.
+
+2.2 Reference levels off by up to 50 mV
+   The first reference dividers left out the switch junctions on each divider
+   node, so R23 came out 51 mV low at tt. The generator now carries a fixed
+   capacitance for every switched node, fitted to the levels written at tt
+   (29.2 fF on the cell segment, 7.0 fF on a reference line, 2.6 fF on a
+   divider or segment node). The remaining error is under 10 mV.
+
+2.3 Operating point of the write bench failed
+   Many storage and divider nodes float behind off switches, so the DC
+   operating point did not converge. Every bench now starts from both
+   supplies ramping from 0 V.
+
+3 Row drivers
+=============
+
+3.1 Three-stage hv word-line chain too slow
+   With a small level shifter and three hv inverters, the reference word
+   line took 1.26 ns to rise at ss, because each hv stage costs about 150 ps
+   there. The output stage is now driven straight from the shifter, the
+   fan-out is in the lv row gate, and the shifter's set side is strong.
+
+3.2 Level shifter powered up in the wrong state
+   At sf with both supplies ramping together, a word line went to 2.33 V for
+   30 ns, because the set-side pull-down was three times the reset side while
+   the row gate's outputs were undefined at low VDD. Both pull-downs are now
+   equal, so the wider pmos sets the power-up state, and the word line stays
+   under 0.14 V in every ramp order.
+
+3.3 Shifter nodes kicked past the rails
+   Gate-drain coupling of the shifter's pull-downs drove its inner node to
+   -0.48 V, putting over 3.4 V across an hv pmos at sf. Keepers on both sides
+   bring the excursion to 0.25 V for about 0.1 ns per edge. The remaining
+   transient (3.13 V at sf, 3.23 V at ff) is listed as open.
+
+3.4 RSL floating between pull-up and pull-down
+   A slow pull-up path in the split predriver left RSL undriven for a moment,
+   so it kicked 0.19 V above VDD and 0.15 V below VSS at ss. A faster pull-up
+   gate path brings this to 0.10 V and 0.01 V.
+
+4 Read chain
+============
+
+4.1 Footer fired too late
+   Four long-channel inverters fired the latch footer 2 ns after sae at ss, so
+   an R01 compare resolved only at the end of its phase. Three short inverters
+   now fire it about 0.33 ns after the latch is released.
+
+4.2 Footer fought the precharge
+   The footer enable fell up to 0.5 ns after rst, so up to 500 uA flowed
+   through the precharge and the footer together. The enable is now a NOR of
+   the delay chain and rst, with a strong pull-down on rst.
+
+4.3 Second-compare offset
+   With the latch released at sae, the split of the cell current between the
+   line and the latch node depended on the latch pair's threshold, and at R23
+   the lines collapsed before the latch decided (sigma 41 mV). The latch nodes
+   are now held at VDD for about 0.35 ns after sae (sigma 5.7 mV at R23).
+
+4.4 Both outputs set
+   With one threshold on each side, both latch nodes dipped below it at ff in
+   R23 and equal compares. One side must now be below a low-threshold
+   inverter while the other is still above a higher NAND threshold.
+
+4.5 Output held the previous bit into the precharge
+   A NAND output latch cleared only after the latch nodes recovered, 0.5 ns
+   after rst. An AOI latch cleared by rst directly replaced it.
+
+4.6 Slow lockout
+   With the losing side's threshold near 0.7 V, the output waited for the
+   losing node to recover, and R01 took 1.54 ns at ss. The thresholds moved to
+   about 0.5 V and 0.4 V, giving 1.37 ns.
