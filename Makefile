@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test unit signoff venv logic cosim leakage allocation clean
+.PHONY: all pattern test unit signoff venv logic cosim leakage allocation calibrate plots clean
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
@@ -75,12 +75,25 @@ leakage: venv
 
 # Sensing floor from the cell_read bench at ss; margins from the read-chain
 # budget; coupling and parasitics from the levels written at tt.
+RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.021
+
 allocation: venv
 	$(PYTHON) -m domgain.allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json \
-	    --capacitance $(DATA)/leakage_tt_1v20.json \
-	    --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.021 \
+	    --capacitance $(DATA)/leakage_tt_1v20.json $(RULES) \
 	    --cell-segment 29.2e-15 --reference-line 7.0e-15 --switch-node 2.6e-15 \
-	    --output cells/allocation.spice
+	    --written $(DATA)/written_tt.json --output cells/allocation.spice
+
+# Records the levels that the present sizes write at tt; the next make
+# allocation trims each size by it.
+calibrate: venv logic cosim
+	signoff sim signoff/domgain.toml levels --corner tt --samples 0 --at vdd=1.2
+	$(PYTHON) -m domgain.written build/signoff/domgain.sim.levels/spec/levels/tt_vdd_1.2 cells/allocation.spice $(DATA)/written_tt.json
+
+# The pattern plot is taken from the last typical pattern run (make pattern).
+plots: venv
+	$(PYTHON) -m domgain.plots --leakage $(DATA)/leakage_ff_1v32.json \
+	    --allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json $(RULES) \
+	    --pattern-run build/signoff/domgain.sim.pattern/spec/pattern/tt --output doc
 
 # ----------------------------------------------------------------------------
 # Tests

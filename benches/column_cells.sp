@@ -3,8 +3,9 @@
 * ============================================================================
 
 * Included by the benches that run the logic at transistor level, after
-* they define the parameter other_level and drive the nodes NAME_a of the
-* logic inputs (benches/tester_cosim.sp, or recorded sources).
+* they define the source vlevel of the node 'level' (the stored level of
+* the other fifteen columns) and drive the nodes NAME_a of the logic
+* inputs (benches/tester_cosim.sp, or recorded sources).
 * The column, the logic and the bench drivers have supplies of their own
 * (vdd, vdd_logic, vdd_drive), so that each can be measured.
 
@@ -21,7 +22,6 @@ vlogic  vdd_logic  0  pwl(0 0 10n {vdd})
 vdrive  vdd_drive  0  pwl(0 0 10n {vdd})
 vvhv    vhv        0  pwl(0 0 10n {vhv})
 vother  vdd_other  0  pwl(0 0 10n {vdd})
-vlevel  level      0  pwl(0 0 10n {other_level})
 vforce  vref_force 0  0
 
 * ----------------------------------------------------------------------------
@@ -68,8 +68,12 @@ xcol sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 + rwl14 rwl15 rwlr0 rwlr1 rwlr2 rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8
 + rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 vdd vhv 0 column
+* The other columns' precharge strobe is a copy on their own supply, so
+* their strobe load counts against neither this column's driver nor power.
+xpch_other  pch_other  xcol.pch_b_b  vdd_other  0  sg13g2_buf_8
+
 xothers wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12
 + wwl13 wwl14 wwl15 wwlr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9
 + rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr0 rwlr1 rwlr2 rsl0 rsl1 rsl2 rsl3
 + rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 level
-+ xcol.pch_b_b vdd_other 0 other_columns
++ pch_other vdd_other 0 other_columns

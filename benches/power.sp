@@ -6,13 +6,14 @@
 
 * The other fifteen columns hold L3. Their bitline and read energy comes from
 * vdd_other and is not counted; their gate loads on the row lines are.
-.param other_level = {vdd}
+vlevel  level  0  pwl(0 0 10n {vdd})
 
 * delay at or above the largest time step, or the Icarus bridge reverses time
 .model tester d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/cosim_cells_power.vvp"]
 
 .include $ROOT/benches/column_cells.sp
+.include $ROOT/benches/tester_cosim.sp
 
 .control
 save vvdd#branch vlogic#branch vvhv#branch vdrive#branch vdd vhv

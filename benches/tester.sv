@@ -25,6 +25,7 @@ module domgain_tester #(
     localparam integer POWER_PS = 16667;
     localparam integer HOLD_PS  = 30_000_000;
     localparam integer HELD_ROWS = 8;
+    localparam integer LEVEL_SWAP_CYCLES = 5;
 
     integer period = SAFE_PS;
     integer memory [16];
@@ -188,7 +189,10 @@ module domgain_tester #(
             $display("errors_60us = %0d", errors_60us);
 
         end else if (PROGRAM == "levels") begin
+            // the second pass of reads is made with the other columns at L0
             for (integer level = 0; level < 4; level++) write(5 * level, level);
+            for (integer level = 0; level < 4; level++) read(5 * level);
+            idle(LEVEL_SWAP_CYCLES);
             for (integer level = 0; level < 4; level++) read(5 * level);
             finish();
             $display("errors = %0d", errors);

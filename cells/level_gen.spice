@@ -48,10 +48,12 @@ XNW   wbl    low_w   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 * Share switches, full-swing transmission gates into WBL
 * ----------------------------------------------------------------------------
 
-XSAN  seg_a  share_g  wbl  vss  sg13_lv_nmos  w=2.0u  l=0.13u
-XSAP  seg_a  share_p  wbl  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
-XSBN  seg_b  share_g  wbl  vss  sg13_lv_nmos  w=1.0u  l=0.13u
-XSBP  seg_b  share_p  wbl  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+* sized for mid-rail at ss and 1.08 V, where both halves are near threshold
+
+XSAN  seg_a  share_g  wbl  vss  sg13_lv_nmos  w=4.0u  l=0.13u
+XSAP  seg_a  share_p  wbl  vdd  sg13_lv_pmos  w=4.0u  l=0.13u
+XSBN  seg_b  share_g  wbl  vss  sg13_lv_nmos  w=2.0u  l=0.13u
+XSBP  seg_b  share_p  wbl  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Drawn segments, sizes from the allocation

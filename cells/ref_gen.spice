@@ -31,10 +31,13 @@ xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
 * R01: divider at VDD shared into its line at VSS
 * ----------------------------------------------------------------------------
 
+* The share gates are 4 um: near mid-rail at ss and 1.08 V both halves of a
+* transmission gate are close to threshold, and the share has one phase.
+
 XP0   div0   pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 XN0   wblr0  pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XS0N  div0   share_g  wblr0  vss  sg13_lv_nmos  w=1.0u  l=0.13u
-XS0P  div0   share_p  wblr0  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XS0N  div0   share_g  wblr0  vss  sg13_lv_nmos  w=4.0u  l=0.13u
+XS0P  div0   share_p  wblr0  vdd  sg13_lv_pmos  w=4.0u  l=0.13u
 XC0   div0   vss  cap_cmim  w={ref01_side}  l={ref01_side}
 
 * ----------------------------------------------------------------------------
@@ -44,14 +47,16 @@ XC0   div0   vss  cap_cmim  w={ref01_side}  l={ref01_side}
 * a divider at VSS takes the least capacitance for a level above VDD/2
 XP1   wblr1  mid_high  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 XN1   div1   pch_g     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XS1N  div1   mid_share wblr1  vss  sg13_lv_nmos  w=1.0u  l=0.13u
-XS1P  div1   mid_share_n wblr1 vdd sg13_lv_pmos  w=1.0u  l=0.13u
+XS1N  div1   mid_share wblr1  vss  sg13_lv_nmos  w=4.0u  l=0.13u
+XS1P  div1   mid_share_n wblr1 vdd sg13_lv_pmos  w=4.0u  l=0.13u
 XC1   div1   vss  cap_cmim  w={ref12_side}  l={ref12_side}
 
+* R23 sits high enough for the pmos to carry the share, and its divider is
+* small, so its switches are kept small
 XP2   wblr2  pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
-XN2   div2   pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XN2   div2   pch_g    vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 XS2N  div2   share_g  wblr2  vss  sg13_lv_nmos  w=1.0u  l=0.13u
-XS2P  div2   share_p  wblr2  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XS2P  div2   share_p  wblr2  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 XC2   div2   vss  cap_cmim  w={ref23_side}  l={ref23_side}
 
 * ----------------------------------------------------------------------------

@@ -69,3 +69,24 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         a.load_cell(CASES / "leakage_garbled.json")
     with pytest.raises(a.TableError, match="lacks"):
         a.load_cell(CASES / "leakage_no_hold.json")
+
+
+def test_calibration_recovers_a_known_extra_capacitance():
+    parasitics = a.Parasitics(30e-15, 7e-15, 2.5e-15)
+    c_v, c_f = np.array([0.0, 0.4, 1.6]), np.array([33e-15, 37e-15, 37e-15])
+    sizes = {"seg_a": 10.7, "seg_b": 6.0, "ref01": 4.9, "ref12": 3.9, "ref23": 2.1}
+    truth = {"L1": 3e-15, "L2": -2e-15, "R01": 5e-15, "R12": 1e-15, "R23": -1e-15}
+    measured = a.achieved(sizes, 1.2, c_v, c_f, parasitics, truth)
+    found = a.calibrate(sizes, measured, 1.2, c_v, c_f, parasitics)
+    for name, value in truth.items():
+        assert found[name] == pytest.approx(value, abs=1e-18)
+    placed = {"L0": 0.0, "R01": 0.46, "L1": 0.57, "R12": 0.62, "L2": 0.76, "R23": 0.81, "L3": 0.98}
+    new_sizes, written = a.capacitors(placed, 1.2, c_v, c_f, parasitics, 0.02, found)
+    for name, volts in a.achieved(new_sizes, 1.2, c_v, c_f, parasitics, found).items():
+        assert volts == pytest.approx(written[name], abs=2e-3)
+
+
+def test_garbled_written_levels_fail(tmp_path):
+    (tmp_path / "w.json").write_text('{"sizes": {"seg_a": 1}, "levels": {}}')
+    with pytest.raises(a.TableError, match="not a table of written levels"):
+        a.load_written(tmp_path / "w.json")

@@ -143,3 +143,31 @@ def test_events_during_the_supply_ramp_are_ignored(monkeypatch):
     waves = column_waves(2, 0.8, 1, 0.72)
     assert w.writes(waves, VDD, w.column_names()) == []
     assert len(w.compares(waves, VDD, w.column_names())) == 1
+
+
+def test_rsl_difference_pairs_the_same_compare_in_both_passes():
+    rises = [(3, 1, True, 0.030), (3, 1, False, 0.021), (5, 0, True, 0.012), (5, 0, False, 0.010)]
+    assert w.rsl_difference(rises) == pytest.approx(0.009)
+    reordered = [rises[1], rises[3], rises[0], rises[2]]
+    assert w.rsl_difference(reordered) == pytest.approx(0.009)
+    with pytest.raises(w.WaveError, match="both"):
+        w.rsl_difference([(3, 1, True, 0.03)])
+
+
+def test_rsl_rise_is_the_peak_inside_the_compare():
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time, "rsl2": pulse(time, 3.2e-9, 3.6e-9, high=0.05), "level": np.full_like(time, VDD)}
+    rises = w.rsl_rises(waves, VDD, [(3e-9, 2, 1, 0.8, 0.7)])
+    assert rises == [(2, 1, True, pytest.approx(0.05))]
+
+
+def test_written_levels_are_taken_before_the_word_line_falls():
+    waves = column_waves(2, 0.8, 1, 0.72)
+    names = w.column_names()
+    time = waves["time"]
+    # the node settles at 0.83 V in the share and is pulled down by the WWL fall at 10 ns
+    waves[names["cell"][3]] = np.where(time < 10e-9, 0.83, 0.80)
+    waves[names["wwlr_en"]] = pulse(time, 18e-9, 22e-9)
+    found = w.written_levels(waves, VDD, names)
+    assert found["L2"] == pytest.approx(0.83)
+    assert found["R12"] == pytest.approx(0.72)

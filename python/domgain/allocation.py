@@ -255,7 +255,7 @@ def mim_value(side, parasitics):
     return parasitics.mim_area_f_per_um2 * side ** 2 + parasitics.mim_perimeter_f_per_um * 4 * side
 
 
-def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v):
+def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v, extra=None):
     """MIM sizes of the level segments and the reference dividers.
 
     A written level is the charge share of the precharged capacitors with the
@@ -264,21 +264,23 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
     R01 shares a divider capacitor precharged to VDD into its line at 0 V,
     and R12 and R23 share their lines precharged to VDD into a divider
     capacitor at 0 V, which takes the least capacitance for levels above
-    VDD/2.
+    VDD/2.  'extra' adds a calibrated capacitance to the side of each share
+    that starts at 0 V.
     """
 
     def charge(volts):
         return node_charge(capacitance_v, capacitance_f, volts)
 
+    extra = {name: 0.0 for name in SHARED} | (extra or {})
     written = {name: min(placed[name] * vdd + coupling_v, vdd) for name in LEVELS}
     total_fixed = parasitics.cell_segment_f
 
     # L1 is A shared into B, the segment and the node; L2 is A and B shared
     # into the segment and the node; the node starts at 0 V in both
     v1, v2 = written["L1"], written["L2"]
-    k1 = (total_fixed * v1 + charge(v1)) / (vdd - v1)
+    k1 = ((total_fixed + extra["L1"]) * v1 + charge(v1)) / (vdd - v1)
     g1 = v1 / (vdd - v1)
-    k2 = (total_fixed * v2 + charge(v2)) / (vdd - v2)
+    k2 = ((total_fixed + extra["L2"]) * v2 + charge(v2)) / (vdd - v2)
     a = (k1 + g1 * k2) / (1 + g1) - parasitics.switch_node_f
     b = k2 - a - 2 * parasitics.switch_node_f
     if a <= 0 or b <= 0:
@@ -287,18 +289,22 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
 
     line = parasitics.reference_line_f
     v01 = written["R01"]
-    c01 = (line * v01 + charge(v01)) / (vdd - v01) - parasitics.switch_node_f
+    c01 = ((line + extra["R01"]) * v01 + charge(v01)) / (vdd - v01) - parasitics.switch_node_f
     sizes["ref01"] = mim_side(c01, parasitics)
     for name, key in (("R12", "ref12"), ("R23", "ref23")):
         volts = written[name]
         # line and node precharged to vdd, divider at 0 V
-        divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f
+        divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f - extra[name]
         sizes[key] = mim_side(divider, parasitics)
     return sizes, written
 
 
-def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics):
+SHARED = ("L1", "L2", "R01", "R12", "R23")
+
+
+def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics, extra=None):
     """Written levels that these drawn sizes give, from the same charge balance."""
+    extra = {name: 0.0 for name in SHARED} | (extra or {})
 
     def share(high_f, low_f, node_start):
         def balance(volts):
@@ -310,17 +316,48 @@ def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics):
     a, b = mim_value(sizes["seg_a"], parasitics) + node, mim_value(sizes["seg_b"], parasitics) + node
     fixed, line = parasitics.cell_segment_f, parasitics.reference_line_f
     return {
-        "L1": share(a, b + fixed, 0.0),
-        "L2": share(a + b, fixed, 0.0),
-        "R01": share(mim_value(sizes["ref01"], parasitics) + node, line, 0.0),
-        "R12": share(line, mim_value(sizes["ref12"], parasitics) + node, vdd),
-        "R23": share(line, mim_value(sizes["ref23"], parasitics) + node, vdd),
+        "L1": share(a, b + fixed + extra["L1"], 0.0),
+        "L2": share(a + b, fixed + extra["L2"], 0.0),
+        "R01": share(mim_value(sizes["ref01"], parasitics) + node, line + extra["R01"], 0.0),
+        "R12": share(line, mim_value(sizes["ref12"], parasitics) + node + extra["R12"], vdd),
+        "R23": share(line, mim_value(sizes["ref23"], parasitics) + node + extra["R23"], vdd),
     }
+
+
+def calibrate(sizes, measured, vdd, capacitance_v, capacitance_f, parasitics):
+    """The extra capacitance on each share's 0 V side that makes the model give the measured level."""
+    node = parasitics.switch_node_f
+    low = {"L1": mim_value(sizes["seg_b"], parasitics) + node + parasitics.cell_segment_f, "L2": parasitics.cell_segment_f,
+           "R01": parasitics.reference_line_f, "R12": mim_value(sizes["ref12"], parasitics) + node,
+           "R23": mim_value(sizes["ref23"], parasitics) + node}
+    found = {}
+    for name in SHARED:
+        def error(value, name=name):
+            return achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics, {name: value})[name] - measured[name]
+        try:
+            found[name] = brentq(error, -0.9 * low[name], 60e-15, xtol=1e-19)
+        except ValueError:
+            raise TableError(f"no extra capacitance explains the measured {name}") from None
+    return found
 
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
+
+def load_written(path):
+    """{'sizes': side in um of each MIM, 'levels': volts} measured by the write_levels bench."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        sizes = {key: float(record["sizes"][key]) for key in ("seg_a", "seg_b", "ref01", "ref12", "ref23")}
+        levels = {name: float(record["levels"][name]) for name in SHARED}
+    except FileNotFoundError:
+        raise TableError(f"{path} is missing") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{path} is not a table of written levels ({error!r})") from None
+    return {"sizes": sizes, "levels": levels}
+
 
 def include_text(sizes, placed, seconds, uniform_seconds, sources):
     lines = [
@@ -354,6 +391,7 @@ def main(argv=None):
     parser.add_argument("--cell-segment", type=float, required=True, help="fixed capacitance of the cell segment, farads")
     parser.add_argument("--reference-line", type=float, required=True, help="fixed capacitance of a reference line, farads")
     parser.add_argument("--switch-node", type=float, required=True, help="switch junctions on each segment or divider node, farads")
+    parser.add_argument("--written", help="levels written at tt by the write_levels bench, with the sizes used")
     parser.add_argument("--output", required=True, help="generated SPICE include")
     args = parser.parse_args(argv)
     try:
@@ -367,11 +405,15 @@ def main(argv=None):
         parasitics = Parasitics(args.cell_segment, args.reference_line, args.switch_node)
         raw = json.loads(Path(args.capacitance).read_text())["capacitance_f"]
         c_v, c_f = np.asarray(raw["sn_v"], float), np.asarray(raw["rsl_low"], float)
-        sizes, written = capacitors(placed, typical.vdd, c_v, c_f, parasitics, args.coupling)
-        drawn = achieved(sizes, typical.vdd, c_v, c_f, parasitics)
+        extra = {}
+        if args.written:
+            record = load_written(args.written)
+            extra = calibrate(record["sizes"], record["levels"], typical.vdd, c_v, c_f, parasitics)
+        sizes, written = capacitors(placed, typical.vdd, c_v, c_f, parasitics, args.coupling, extra)
+        drawn = achieved(sizes, typical.vdd, c_v, c_f, parasitics, extra)
     except TableError as error:
         sys.exit(f"allocation: {error}")
-    sources = [Path(path).name for path in [*args.tables, args.capacitance]]
+    sources = [Path(path).name for path in [*args.tables, args.capacitance, *([args.written] if args.written else [])]]
     Path(args.output).write_text(include_text(sizes, placed, seconds, baseline_seconds, sources))
     for cell in cells:
         print(f"model_error_{cell.vdd:.2f}v_mv = {model_error_mv(cell):.4g}")
@@ -381,6 +423,8 @@ def main(argv=None):
         print(f"{name.lower()}_fraction = {placed[name]:.5f}")
     for name, volts in drawn.items():
         print(f"{name.lower()}_drawn_error_mv = {1e3 * (volts - written[name]):.4g}")
+    for name, value in extra.items():
+        print(f"{name.lower()}_extra_ff = {value * 1e15:.4g}")
 
 
 if __name__ == "__main__":

@@ -36,6 +36,14 @@ def figures(data, vdd, holds=False):
     if not gaps:
         raise w.WaveError("the run holds no precharge-to-share edge")
     found["share_gap_ps"] = 1e12 * min(gaps)
+    if names["wwlr_en"] in data:
+        for name, volts in sorted(w.written_levels(data, vdd, names).items()):
+            found[f"written_{name.lower()}_v"] = volts
+    if "level" in data and "rsl0" in data:
+        rises = w.rsl_rises(data, vdd, compare_events)
+        found["rsl_rise_mv"] = 1e3 * max(rise for *_, rise in rises)
+        if any(not high for *_, high, _ in rises):
+            found["rsl_rise_difference_mv"] = 1e3 * w.rsl_difference(rises)
     if "rdata1" in data:
         starts = w.read_starts(compare_events)
         wrong = w.read_errors(write_events, starts, w.rdata_samples(data, vdd))

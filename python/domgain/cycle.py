@@ -72,9 +72,10 @@ def deck_text(root, header, netlist, model, stop_ns):
         f".include {header}",
         f".include {netlist}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        ".param other_level = {vdd}",
+        "vlevel level 0 pwl(0 0 10n {vdd})",
         f'.model tester d_cosim simulation="ivlng" delay=100p sim_args=["{model}"]',
         f".include {root}/benches/column_cells.sp",
+        f".include {root}/benches/tester_cosim.sp",
         ".control",
         TRAN.format(stop=stop_ns),
         ".endc",
@@ -93,13 +94,15 @@ def simulate(root, folder, kind, period):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise CycleError(f"iverilog failed for {name}: {build.stderr.strip()[:200]}")
-    # start, reset, four writes and four reads, at the slower of the two periods
-    stop_ns = 20 + 16 + 12 * 8 * max(period, LIMIT_PS) // 1000 + 40
+    # start and reset, then four writes, four reads and the idle cycles around
+    # them, all at the slower of the two periods
+    stop_ns = 40 + 28 * max(period, LIMIT_PS) // 1000 + 20
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.name, stop_ns))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=os.environ | {"ROOT": str(root)})
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted", text):
         raise CycleError(f"ngspice failed for {name}; see {log}")

@@ -90,6 +90,7 @@ def one_high(waves, names, when, threshold, what):
 def column_names(prefix="xcol"):
     return {
         "wwl_en": f"{prefix}.wwl_en_b",
+        "wwlr_en": f"{prefix}.wwlr_en_b",
         "rwl_en": f"{prefix}.rwl_en_b",
         "code": [f"{prefix}.t{k}_b" for k in (1, 2, 3)],
         "sel": [f"{prefix}.sel{r}_b" for r in range(16)],
@@ -208,3 +209,53 @@ def read_errors(write_events, starts, samples):
     if len(samples) > len(starts):
         raise WaveError(f"{len(samples)} read results came back for {len(starts)} reads")
     return wrong
+
+
+# ----------------------------------------------------------------------------
+# Read source line during compares
+# ----------------------------------------------------------------------------
+
+def rsl_rises(waves, vdd, compare_events, window=1e-9, rsl="rsl{row}", level="level"):
+    """(row, reference, other columns high, rise in volts) of every compare: the
+    highest RSL of the read row within the window after the RWL strobe."""
+    time = waves["time"]
+    found = []
+    for when, row, reference, *_ in compare_events:
+        inside = (time >= when) & (time <= when + window)
+        values = signal(waves, rsl.format(row=row))[inside]
+        if values.size == 0:
+            raise WaveError(f"no sample of RSL in the compare at {when * 1e9:.3f} ns")
+        high = value_at(time, signal(waves, level), when) > vdd / 2
+        found.append((row, reference, high, float(values.max())))
+    return found
+
+
+def rsl_difference(rises):
+    """Largest rise with the other columns high minus the same compare with them low."""
+    low = {(row, reference): rise for row, reference, high, rise in rises if not high}
+    pairs = [rise - low[(row, reference)] for row, reference, high, rise in rises if high and (row, reference) in low]
+    if not pairs:
+        raise WaveError("no compare was made both with the other columns at L3 and at L0")
+    return max(pairs, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Levels as written
+# ----------------------------------------------------------------------------
+
+def written_levels(waves, vdd, names, lead=20e-12):
+    """{name: mean volts} of each data level and reference, sampled just before its WWL falls."""
+    time = waves["time"]
+    found = {}
+    levels = {when: level for when, _, level in writes(waves, vdd, names)}
+    rows = {when: row for when, row, _ in writes(waves, vdd, names)}
+    falls = crossings(time, signal(waves, names["wwl_en"]), vdd / 2, False, SETTLED)
+    for start, level in levels.items():
+        later = falls[falls > start]
+        if later.size:
+            volts = value_at(time, signal(waves, names["cell"][rows[start]]), later[0] - lead)
+            found.setdefault(f"L{level}", []).append(volts)
+    for fall in crossings(time, signal(waves, names["wwlr_en"]), vdd / 2, False, SETTLED):
+        for index, name in enumerate(("R01", "R12", "R23")):
+            found.setdefault(name, []).append(value_at(time, signal(waves, names["ref"][index]), fall - lead))
+    return {name: float(np.mean(values)) for name, values in found.items()}
