@@ -23,16 +23,18 @@ xshr_p     share_p    share_on   vdd  vss  sg13g2_inv_2
 xshr_n     share_g    share_p    vdd  vss  sg13g2_inv_2
 
 * the middle line is left to the force switch in margin mode
-xmid_pch   mid_high   pch_on     force_n  vdd  vss  sg13g2_nand2_1
+xmid_pch   mid_low    pch_off    force    vdd  vss  sg13g2_nor2_1
 xmid_shr   mid_share_n share_on  force_n  vdd  vss  sg13g2_nand2_1
 xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
-* R01: divider at VDD shared into its line at VSS
+* R01 and R12: divider at VDD shared into its line at VSS
 * ----------------------------------------------------------------------------
 
 * The share gates are 4 um: near mid-rail at ss and 1.08 V both halves of a
 * transmission gate are close to threshold, and the share has one phase.
+* The lines start at VSS, because the write transistor erases the node to
+* VSS within phase 0 at ss but takes longer than the phase to pass VDD.
 
 XP0   div0   pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 XN0   wblr0  pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
@@ -40,17 +42,17 @@ XS0N  div0   share_g  wblr0  vss  sg13_lv_nmos  w=4.0u  l=0.13u
 XS0P  div0   share_p  wblr0  vdd  sg13_lv_pmos  w=4.0u  l=0.13u
 XC0   div0   vss  cap_cmim  w={ref01_side}  l={ref01_side}
 
-* ----------------------------------------------------------------------------
-* R12 and R23: line at VDD shared into a divider at VSS
-* ----------------------------------------------------------------------------
-
-* a divider at VSS takes the least capacitance for a level above VDD/2
-XP1   wblr1  mid_high  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
-XN1   div1   pch_g     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XP1   div1   pch_off   vdd    vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+XN1   wblr1  mid_low   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XS1N  div1   mid_share wblr1  vss  sg13_lv_nmos  w=4.0u  l=0.13u
 XS1P  div1   mid_share_n wblr1 vdd sg13_lv_pmos  w=4.0u  l=0.13u
 XC1   div1   vss  cap_cmim  w={ref12_side}  l={ref12_side}
 
+* ----------------------------------------------------------------------------
+* R23: line at VDD shared into a divider at VSS
+* ----------------------------------------------------------------------------
+
+* a divider at VSS takes the least capacitance for a level this high
 * R23 sits high enough for the pmos to carry the share, and its divider is
 * small, so its switches are kept small
 XP2   wblr2  pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u

@@ -115,3 +115,78 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    With the losing side's threshold near 0.7 V, the output waited for the
    losing node to recover, and R01 took 1.54 ns at ss. The thresholds moved to
    about 0.5 V and 0.4 V, giving 1.37 ns.
+
+4.7 Reference levels low at ss
+   At ss and 1.08 V the reference share switches (1 um transmission gates)
+   sat near mid-rail with both halves close to threshold, so R01 was still
+   61 mV short of its divider's level when the one-phase share ended. The R01
+   and R12 gates are now 4 um and the segment gates 4 um and 2 um. The larger
+   junctions on the small R23 divider then pulled R23 64 mV low, so R23, which
+   sits high enough for its pmos alone, went back to 1 um and 2 um.
+
+4.8 Drawn sizes off the written levels
+   A single fitted parasitic for every switched node left errors of up to
+   17 mV between the levels the column wrote and their targets. The generator
+   now takes the levels written at tt by the levels bench, finds for each
+   share the extra capacitance that explains it, and sizes the capacitors
+   with it. The written levels then lie within 4 mV of their targets at tt.
+
+5 Sequencer and logic
+=====================
+
+5.1 Strobes dipped at rising-edge boundaries
+   Strobes decoded from a rising-edge counter and CLK dipped at some phase
+   boundaries (wwl_en between phases 1 and 2, pch_w between 5 and 0), because
+   CLK moves before the counter. A falling-edge third flop and a searched
+   state code fixed it.
+
+5.2 pch_r dip at the phase 3 to 4 boundary
+   No three-flop code removed it, so its low window now ends through a latch
+   that is cleared in phase 3.
+
+5.3 Phase-0 outputs showed the previous access's mode
+   The mode latches update after the counter, so wwlr_en could pulse in a
+   write that followed a read. The early-read and data latches are now
+   cleared inside every access and fed from the pins.
+
+5.4 Duplicated decode and port order
+   ABC duplicated the phase decode (35.4 uW), and Yosys put ADDR first in the
+   port list. The decode is now built from fixed cells, and the netlist
+   converter writes a checked fixed port order.
+
+5.5 CMP and RDATA[1] on one net
+   A SPICE subcircuit cannot give one net two port names, so the converter
+   stops on it, and CMP has its own buffer.
+
+6 Benches and tools
+===================
+
+6.1 Cosimulation stalled on a wide port
+   ngspice's Icarus bridge spins forever on a Verilog port wider than 32 bits
+   (32 works, 33 stalls). The column controls now leave the cosimulated
+   module through a 16-bit and a 17-bit port.
+
+6.2 Column runs six times too slow
+   With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for
+   the whole circuit, and with reltol 1e-4 a 150 ns stretch of the pattern
+   took 196 s. The bridges only carry logic levels, so the analog default is
+   restored with `set xtrtol=7`, and the column benches run at reltol 1e-3;
+   the same stretch takes 55 s. The offset bench keeps reltol 1e-4 for its
+   0.25 mV search, and the leakage hold 1e-5.
+
+6.3 Time reversal in the Icarus bridge
+   With d_cosim's default delay (1 ns) every control was a nanosecond late,
+   and with a delay shorter than the largest time step ngspice reported time
+   reversal. The delay is 100 ps and the column benches step at most 100 ps.
+
+6.4 Retention holds could not run with the RTL in cosimulation
+   A 120 us run at 100 ps steps would take hours, and a larger step needs a
+   larger bridge delay, which moves every strobe against the compare. The
+   retention bench runs the logic as cells from the tester's recorded
+   inputs, with no XSPICE device, so the holds take 20 ns steps.
+
+6.5 The other columns loaded the column's own precharge strobe
+   The other fifteen columns' precharge and dummy-reset gates hung on the
+   column's buffered pch_b, so 2 pF of other columns' load was counted as the
+   column's power (100 uW in all). They now take a copy of the strobe on
+   their own supply.

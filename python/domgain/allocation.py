@@ -261,10 +261,10 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
     A written level is the charge share of the precharged capacitors with the
     node; the written voltage is the target plus the WWL-fall coupling, which
     the references see too.  Segment A alone gives L1 and A with B gives L2.
-    R01 shares a divider capacitor precharged to VDD into its line at 0 V,
-    and R12 and R23 share their lines precharged to VDD into a divider
-    capacitor at 0 V, which takes the least capacitance for levels above
-    VDD/2.  'extra' adds a calibrated capacitance to the side of each share
+    R01 and R12 share a divider capacitor precharged to VDD into their lines
+    at 0 V, because the write transistor erases a node to 0 V fast at every
+    corner; R23 shares its line precharged to VDD into a divider capacitor at
+    0 V, which takes the least capacitance for a level that high.  'extra' adds a calibrated capacitance to the side of each share
     that starts at 0 V.
     """
 
@@ -288,14 +288,15 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
     sizes = {"seg_a": mim_side(a, parasitics), "seg_b": mim_side(b, parasitics)}
 
     line = parasitics.reference_line_f
-    v01 = written["R01"]
-    c01 = ((line + extra["R01"]) * v01 + charge(v01)) / (vdd - v01) - parasitics.switch_node_f
-    sizes["ref01"] = mim_side(c01, parasitics)
-    for name, key in (("R12", "ref12"), ("R23", "ref23")):
+    for name, key in (("R01", "ref01"), ("R12", "ref12")):
         volts = written[name]
-        # line and node precharged to vdd, divider at 0 V
-        divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f - extra[name]
+        # divider at vdd, line and node at 0 V
+        divider = ((line + extra[name]) * volts + charge(volts)) / (vdd - volts) - parasitics.switch_node_f
         sizes[key] = mim_side(divider, parasitics)
+    volts = written["R23"]
+    # line and node precharged to vdd, divider at 0 V
+    divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f - extra["R23"]
+    sizes["ref23"] = mim_side(divider, parasitics)
     return sizes, written
 
 
@@ -319,7 +320,7 @@ def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics, extra=None):
         "L1": share(a, b + fixed + extra["L1"], 0.0),
         "L2": share(a + b, fixed + extra["L2"], 0.0),
         "R01": share(mim_value(sizes["ref01"], parasitics) + node, line + extra["R01"], 0.0),
-        "R12": share(line, mim_value(sizes["ref12"], parasitics) + node + extra["R12"], vdd),
+        "R12": share(mim_value(sizes["ref12"], parasitics) + node, line + extra["R12"], 0.0),
         "R23": share(line, mim_value(sizes["ref23"], parasitics) + node + extra["R23"], vdd),
     }
 
@@ -328,7 +329,7 @@ def calibrate(sizes, measured, vdd, capacitance_v, capacitance_f, parasitics):
     """The extra capacitance on each share's 0 V side that makes the model give the measured level."""
     node = parasitics.switch_node_f
     low = {"L1": mim_value(sizes["seg_b"], parasitics) + node + parasitics.cell_segment_f, "L2": parasitics.cell_segment_f,
-           "R01": parasitics.reference_line_f, "R12": mim_value(sizes["ref12"], parasitics) + node,
+           "R01": parasitics.reference_line_f, "R12": parasitics.reference_line_f,
            "R23": mim_value(sizes["ref23"], parasitics) + node}
     found = {}
     for name in SHARED:
