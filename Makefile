@@ -89,11 +89,12 @@ calibrate: venv logic cosim
 	signoff sim signoff/domgain.toml levels --corner tt --samples 0 --at vdd=1.2
 	$(PYTHON) -m domgain.written build/signoff/domgain.sim.levels/spec/levels/tt_vdd_1.2 cells/allocation.spice $(DATA)/written_tt.json
 
-# The pattern plot is taken from the last typical pattern run (make pattern).
+# The pattern plot is taken from the typical pattern run of the last make
+# test (signoff run).
 plots: venv
 	$(PYTHON) -m domgain.plots --leakage $(DATA)/leakage_ff_1v32.json \
 	    --allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json $(RULES) \
-	    --pattern-run build/signoff/domgain.sim.pattern/spec/pattern/tt --output doc
+	    --pattern-run build/signoff/domgain/spec/pattern/tt --output doc
 
 # ----------------------------------------------------------------------------
 # Tests

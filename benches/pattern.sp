@@ -28,7 +28,7 @@ tran 100p 1600n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column.dat xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
+wrdata column.dat sa_out xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
 + xcol.sel0_b xcol.sel1_b xcol.sel2_b xcol.sel3_b xcol.sel4_b xcol.sel5_b xcol.sel6_b xcol.sel7_b
 + xcol.sel8_b xcol.sel9_b xcol.sel10_b xcol.sel11_b xcol.sel12_b xcol.sel13_b xcol.sel14_b xcol.sel15_b
 + xcol.refsel0_b xcol.refsel1_b xcol.refsel2_b

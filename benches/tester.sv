@@ -115,6 +115,7 @@ module domgain_tester #(
                 level  = expected.pop_front();
                 bucket = buckets.pop_front();
                 if (level >= 0 && RDATA !== level[1:0]) begin
+                    $display("wrong read %0d at %0t ps: level %0d written, %b read", seen, $time, level, RDATA);
                     errors++;
                     if (bucket == 30) errors_30us++;
                     if (bucket == 60) errors_60us++;

@@ -156,17 +156,177 @@ reads as a fresh bit and not as an error code.
 4 Levels and references
 =======================
 
-RESULTS_LEVELS
+The levels and references are placed by python/domgain/allocation.py from
+the leakage bench's tables at ff and 85 C, so that every level reaches its bound
+at the same time, and R01 sits at the sensing floor. The generated include
+cells/allocation.spice holds the side lengths of the square MIM segments and
+reference dividers that draw them. The targets below are fractions of VDD in
+the read state, after the WWL fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - L0
+     - R01
+     - L1
+     - R12
+     - L2
+     - R23
+     - L3
+   * - Target, fraction of VDD
+     - 0
+     - 0.4606
+     - 0.5705
+     - 0.6205
+     - 0.7615
+     - 0.8115
+     - 0.9806
+   * - Written at tt, mV
+     - 9
+     - 575
+     - 706
+     - 765
+     - 935
+     - 997
+     - 1204
+
+The written levels come from the pattern bench at tt. With the allocation's
+hold model on the same tables, every level stays inside its bounds for
+1290 us, against 710 us for levels spaced evenly from the sensing floor to VDD.
+Both hold figures come from the generator's own model of the leakage tables and
+not from a transient run. The drawn sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Side (um)
+   * - level segment A
+     - 11.020
+   * - level segment B
+     - 6.215
+   * - R01 divider
+     - 4.690
+   * - R12 divider
+     - 7.080
+   * - R23 divider
+     - 1.805
+
+The figures below are drawn by `make plots` (python/domgain/plots.py) from the
+committed leakage tables and the allocation.
+
+.. figure:: leakage.png
+
+   Current leaving the storage node of one cell at ff, 85 C and 1.32 V, from
+   the leakage bench on the schematic.
+
+.. figure:: allocation.png
+
+   Allocated levels and references beside even spacing from the sensing floor.
+
+The levels are set by capacitor ratios, so they scale with VDD. The leakage
+bench (doc/design_review.rst, section 2) gives a largest drift of any level of
+7.7 mV falling and 13.7 mV rising in 30 us at ff, 85 C and 1.32 V with RSL at
+VDD.
 
 5 Results
 =========
 
-RESULTS_TABLE
+The table below gives every row of the specification. All figures come from
+the schematic and were made by `signoff run signoff/domgain.toml` on
+22 December 2026. The read margin is the smallest distance in storage-node
+volts between a cell and its reference, on the side of the written level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Conditions
+   * - pattern_typical, cells read wrong
+     - 0
+     - 0 of 64 reads, margin 50.8 mV
+     - tt
+   * - pattern_corners, cells read wrong
+     - 0
+     - 0 at each corner, margins 48.0 (ss), 43.3 (ff), 48.2 (sf), 41.0 mV (fs)
+     - ss, ff, sf, fs
+   * - retention_30us, levels read wrong
+     - 0
+     - 0 at 1.08 V, margin 38.7 mV; 0 at 1.32 V, margin 43.5 mV
+     - ff, 85 C
+   * - retention_60us (stretch)
+     - 0
+     - 0 at 1.08 V and at 1.32 V
+     - ff, 85 C
+   * - mismatch_read, levels read wrong
+     - 0
+     - 1 in each of 2 of 40 samples (not met)
+     - ss, 40 samples
+   * - sa_offset_r01, r12, r23, sigma
+     - 12 mV
+     - 5.63, 1.43 and 4.76 mV
+     - ss, 40 samples
+   * - read_cycle
+     - 12 ns
+     - 11.64 ns
+     - ss
+   * - write_cycle
+     - 12 ns
+     - 6.36 ns or less
+     - ss
+   * - power, all rails
+     - 40 uW
+     - 124.1 uW (not met)
+     - tt, 20 MHz
+   * - read_0v96 (stretch)
+     - 0
+     - 0, margin 42.5 mV
+     - tt, 0.96 V
+
+.. figure:: pattern.png
+
+   Storage nodes of rows 0 to 3 and of the reference cells through the pattern
+   at tt, from the same run, drawn by `make plots`. In the hold RSL is at VDD
+   and lifts every stored node above its read-state level.
+
+The same runs also measure some of the design budgets. The
+shortest gap between a precharge strobe and its share strobe is 164 ps (ff), and
+the RSL rise during a compare differs by at most 6.3 mV between the other
+columns at L3 and at L0 (levels bench, ss samples). The shortest time from a
+rising sense output to the end of its compare is 706 ps at ss in the pattern,
+and 464 and 508 ps in the two failing mismatch samples, where the compare of L3
+against R23 settles too late for the edge that registers it. The RT is to be
+sized again from that compare.
 
 6 Power
 =======
 
-RESULTS_POWER
+The power row is measured by the power bench at tt with the logic as
+sg13g2_stdcell cells at transistor level, over seven back-to-back write and read
+pairs at 20 MHz. The split by rail is listed below. The total misses the 40 uW
+limit and the 35 uW design budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Power (uW)
+   * - column, VDD (drivers, generators, read chain, control buffers)
+     - 53.0
+   * - logic, VDD
+     - 33.4
+   * - boost rail VHV (write word-line level shifters)
+     - 37.7
+   * - total
+     - 124.1
+
+The level shifters take 3.8 pJ from VHV for each write and read pair, four
+times the energy of their load. The logic, clocked at 60 MHz, takes twice its
+budget of 16 uW. The plan's fallback, a self-timed phase chain clocked once per
+access, is the next step for the logic.
 
 7 Open items
 ============

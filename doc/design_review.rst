@@ -31,8 +31,7 @@ stand in signoff/pending.
      - high
      - Row read source line RSL at VDD in the hold, VSS only while the row is
        accessed; MIM storage capacitor of at least four times the ST gate.
-     - leakage bench (2.50 nA, 81 pA at 0.7 V, 17 pA at 0.5 V; 378 mV lost with
-       RSL low, 6.6 mV with RSL high), retention bench
+     - leakage bench (section 2), retention bench
    * - 2
      - A 16-flop sequencer on a 120 MHz phase clock draws about 67 uW.
      - high
@@ -123,14 +122,44 @@ stand in signoff/pending.
 2 Notes on finding 1
 ====================
 
-The leakage bench (benches/leakage.sp, one cell at ff, 85 C, 1.32 V, storage node
-forced by a source) reproduces the gate currents of finding 1 exactly: 2.50 nA at
-1.32 V, 81 pA at 0.7 V and 17 pA at 0.5 V with RSL at VSS. Its 30 us transient holds
-differ in detail from the review's one-cell figures, because this cell has a 32 fF
-storage capacitor and the review's had 16 fF. With RSL at VSS a 1.2 V level loses
-378 mV (the review gave 354 mV for 16 fF; the same transient with a 16 fF capacitor
-loses 441 mV here, and the review's cell netlist is not available to trace the
-remaining difference). With RSL at VDD the same level loses 6.6 mV with WBL at VSS
-and 4.2 mV with WBL at VDD, against 11 mV in the review, because the storage
-capacitor is twice as large. The conclusion of the finding holds: with RSL raised in
-the hold the loss is a few mV and not hundreds.
+The leakage bench (benches/leakage.sp) forces the storage node of one cell at
+ff, 85 C and 1.32 V, and also holds free cells for 30 us from every level. Its
+tables are committed in python/domgain/data/ and were made by `make leakage`
+(`signoff sim signoff/domgain.toml leakage --corner ff --at vdd=1.08,1.32`), on
+the schematic. The table below sets its figures beside those of finding 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Finding 1
+     - Leakage bench
+   * - ST gate current, RSL at VSS, SN 1.32 V
+     - 2.5 nA
+     - 2.50 nA
+   * - ST gate current, RSL at VSS, SN 0.7 V
+     - 81 pA
+     - 81.1 pA
+   * - ST gate current, RSL at VSS, SN 0.5 V
+     - 17 pA
+     - 17.1 pA
+   * - 30 us loss from 1.2 V, RSL at VSS
+     - 354 mV (16 fF of MIM)
+     - 378 mV (32 fF of MIM)
+   * - 30 us loss from 1.2 V, RSL at VDD
+     - 11 mV (16 fF), 23 mV (8 fF)
+     - 6.6 mV with WBL at VSS, 4.2 mV with WBL at VDD (32 fF)
+   * - Largest drift of any level in 30 us, RSL at VDD
+     - 25 mV budgeted
+     - 7.7 mV fall, 13.7 mV rise
+
+The gate currents are reproduced exactly. The holds with RSL at VDD lose about
+half of the review's figure, as the storage capacitor is twice as large. With
+RSL at VSS this cell loses a little more than the review's, although its
+capacitor is larger; the review's cell netlist (in particular the bias of the
+node between RT and ST) is not available, so that difference is not traced.
+The conclusion of the finding holds: with RSL raised in the hold a level loses
+a few mV in 30 us and not hundreds. The write transistor's off-current (2.8 pA
+at 1.32 V with WBL at VSS) is now the largest part of the hold current at the
+upper levels, and the gate current charging SN from the source overlap is the
+largest at the lowest levels.

@@ -131,6 +131,16 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    share the extra capacitance that explains it, and sizes the capacitors
    with it. The written levels then lie within 4 mV of their targets at tt.
 
+4.9 L3 against R23 settles after the register's edge in two mismatch samples
+   In 2 of the 40 levels samples at ss (12 and 16) one read returned a wrong
+   bit, while the storage-node margins stayed above 47 mV and the sense output
+   was right just before its RWL strobe ended. In both, the compare of L3
+   against R23 settled only 464 and 508 ps before the strobe's end, against
+   680 to 720 ps in the passing samples, so the bit was registered before it
+   settled. The RT and ST stack has its lowest current gain at R23, where the
+   RT pair's mismatch moves the race the most. Not fixed yet: the RT is to be
+   sized again from the R23 case, and the row stays on the pending list.
+
 5 Sequencer and logic
 =====================
 
@@ -187,6 +197,28 @@ designed, with its cause and the fix taken. Entries are grouped by block.
 
 6.5 The other columns loaded the column's own precharge strobe
    The other fifteen columns' precharge and dummy-reset gates hung on the
-   column's buffered pch_b, so 2 pF of other columns' load was counted as the
-   column's power (100 uW in all). They now take a copy of the strobe on
-   their own supply.
+   column's buffered pch_b, so about 2 pF of the other columns' load was
+   counted as this column's power (100 uW instead of 52 uW at tt). They now
+   take a copy of the strobe on their own supply.
+
+6.6 R12 short at ss
+   R12 was written from a line precharged to VDD, and at ss the write
+   transistor takes longer than phase 0 to pass VDD into the node, so R12 came
+   out 18 mV low and the L1 reads kept only 24 mV of margin (two of the first
+   35 mismatch samples read wrong). R12 is now written like R01, from a
+   divider at VDD into a line at VSS, which the write transistor erases within
+   the phase; the ss margin of a nominal levels run went from 26 mV to 48 mV.
+
+6.7 Wrong reads with every compare right
+   The column post counted no wrong compare in the two failing mismatch
+   samples, because it takes the sense output just before the RWL strobe
+   falls, and the logic registers it earlier. The post now also prints the
+   shortest time from a rising sense output to the end of its compare
+   (decision_lead_ps), and the tester prints every wrong read with its level.
+
+6.8 Column benches timed out in CI
+   The pattern at ss and both retention runs passed their 40-minute time-outs
+   on the CI host, which ran every column bench about 2.4 times slower than
+   this machine does with every core busy. The time-outs are now about three
+   times the longest loaded run here (90 minutes for pattern and retention,
+   120 for the cycle search, whose ten runs go two at a time).

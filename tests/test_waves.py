@@ -171,3 +171,50 @@ def test_written_levels_are_taken_before_the_word_line_falls():
     found = w.written_levels(waves, VDD, names)
     assert found["L2"] == pytest.approx(0.83)
     assert found["R12"] == pytest.approx(0.72)
+
+
+def test_wrong_compares_flag_the_output_on_the_wrong_side():
+    names = w.column_names()
+    waves = column_waves(2, 0.8, 1, 0.72)
+    time = waves["time"]
+    waves["sa_out"] = pulse(time, 27e-9, 29e-9)
+    events = w.compares(waves, VDD, names)
+    assert w.wrong_compares(waves, VDD, names, w.writes(waves, VDD, names), events) == []
+    waves["sa_out"] = np.zeros_like(time)
+    assert len(w.wrong_compares(waves, VDD, names, w.writes(waves, VDD, names), events)) == 1
+
+
+def two_compares(first_rise, second_rise):
+    """Two compares, strobes 26-28 ns and 32-34 ns, each output rising at the given time."""
+    time = np.linspace(0, 40e-9, 4001)
+    waves = {"time": time, w.column_names()["rwl_en"]: pulse(time, 26e-9, 28e-9) + pulse(time, 32e-9, 34e-9)}
+    waves["sa_out"] = pulse(time, first_rise, 28.5e-9) + pulse(time, second_rise, 34.5e-9)
+    return waves
+
+
+def test_decision_lead_is_the_time_from_the_output_rise_to_the_strobe_fall():
+    leads = w.decision_leads(two_compares(27.0e-9, 33.6e-9), VDD, w.column_names())
+    # both crossings sit half an edge after the start of their ramps
+    assert leads == pytest.approx([1.0e-9, 0.4e-9], abs=2e-12)
+
+
+def test_post_takes_the_shortest_decision_lead_in_either_order():
+    for first, second, shortest in ((27.0e-9, 33.6e-9, 400), (27.6e-9, 33.0e-9, 400)):
+        leads = w.decision_leads(two_compares(first, second), VDD, w.column_names())
+        assert 1e12 * min(leads) == pytest.approx(shortest, abs=2)
+
+
+def test_a_compare_that_ends_low_has_no_lead_and_a_stuck_output_fails():
+    waves = two_compares(27.0e-9, 33.6e-9)
+    waves["sa_out"] = pulse(waves["time"], 27.0e-9, 28.5e-9)
+    assert w.decision_leads(waves, VDD, w.column_names()) == pytest.approx([1.0e-9], abs=2e-12)
+    waves["sa_out"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(w.WaveError, match="never reset"):
+        w.decision_leads(waves, VDD, w.column_names())
+
+
+def test_decision_leads_need_the_sense_output():
+    waves = two_compares(27.0e-9, 33.6e-9)
+    del waves["sa_out"]
+    with pytest.raises(w.WaveError):
+        w.decision_leads(waves, VDD, w.column_names())

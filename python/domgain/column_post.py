@@ -36,6 +36,14 @@ def figures(data, vdd, holds=False):
     if not gaps:
         raise w.WaveError("the run holds no precharge-to-share edge")
     found["share_gap_ps"] = 1e12 * min(gaps)
+    if "sa_out" in data:
+        wrong = w.wrong_compares(data, vdd, names, write_events, compare_events)
+        found["wrong_compares"] = len(wrong)
+        for when, row, reference, level in wrong:
+            print(f"# wrong compare at {when * 1e9:.2f} ns: row {row}, L{level} against {('R01', 'R12', 'R23')[reference]}")
+        leads = w.decision_leads(data, vdd, names)
+        if leads:
+            found["decision_lead_ps"] = 1e12 * min(leads)
     if names["wwlr_en"] in data:
         for name, volts in sorted(w.written_levels(data, vdd, names).items()):
             found[f"written_{name.lower()}_v"] = volts

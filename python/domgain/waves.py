@@ -259,3 +259,55 @@ def written_levels(waves, vdd, names, lead=20e-12):
         for index, name in enumerate(("R01", "R12", "R23")):
             found.setdefault(name, []).append(value_at(time, signal(waves, names["ref"][index]), fall - lead))
     return {name: float(np.mean(values)) for name, values in found.items()}
+
+
+# ----------------------------------------------------------------------------
+# Compare decisions
+# ----------------------------------------------------------------------------
+
+def wrong_compares(waves, vdd, names, write_events, compare_events, output="sa_out", lead=20e-12):
+    """(time, row, reference, written level) of every compare whose output, taken
+    just before its RWL strobe falls, is on the wrong side of the reference."""
+    time = waves["time"]
+    falls = crossings(time, signal(waves, names["rwl_en"]), vdd / 2, False, SETTLED)
+    wrong = []
+    for when, row, reference, *_ in compare_events:
+        later = falls[falls > when]
+        if not later.size:
+            raise WaveError(f"the compare at {when * 1e9:.3f} ns never ends")
+        written = [level for stamp, written_row, level in write_events if written_row == row and stamp < when]
+        if not written:
+            raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
+        high = value_at(time, signal(waves, output), later[0] - lead) > vdd / 2
+        if high != (written[-1] > reference):
+            wrong.append((when, row, reference, written[-1]))
+    return wrong
+
+
+def decision_leads(waves, vdd, names, output="sa_out"):
+    """For every compare whose output ends high, the time from its last rise
+    through VDD/2 to the fall of the RWL strobe that ends the compare.
+
+    The output is reset low in every precharge, so a compare that ends high
+    with no rise inside its strobe is an error.  Compares that end low show
+    no edge on this output and are left out.
+    """
+    time = waves["time"]
+    strobe = signal(waves, names["rwl_en"])
+    values = signal(waves, output)
+    starts = crossings(time, strobe, vdd / 2, True, SETTLED)
+    ends = crossings(time, strobe, vdd / 2, False, SETTLED)
+    rises = crossings(time, values, vdd / 2, True, SETTLED)
+    leads = []
+    for start in starts:
+        later = ends[ends > start]
+        if not later.size:
+            raise WaveError(f"the compare at {start * 1e9:.3f} ns never ends")
+        end = later[0]
+        if value_at(time, values, end) <= vdd / 2:
+            continue
+        inside = rises[(rises > start) & (rises <= end)]
+        if not inside.size:
+            raise WaveError(f"{output} is high through the compare at {start * 1e9:.3f} ns and was never reset")
+        leads.append(float(end - inside[-1]))
+    return leads

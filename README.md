@@ -44,13 +44,33 @@ as RTL in ngspice's d_cosim or as sg13g2_stdcell cells at transistor level.
 ## Results
 
 The table lists each row of the specification with its latest figure. Every
-figure comes from the schematic (no layout is drawn yet), and the run that made
-it is named beside it: `signoff sim signoff/domgain.toml BENCH --corner C` for a
-single bench, or the CI run of `signoff run signoff/domgain.toml`.
+figure comes from the schematic (no layout is drawn yet), with estimated wire
+loads and the other fifteen columns as row-line loads. All were made by the run
+`signoff run signoff/domgain.toml` of 22 December 2026 (8 cores, 49 minutes),
+whose table and values signoff leaves in build/signoff/domgain/spec/.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| pattern_typical: cells read wrong, tt | 0 | RESULTS_PENDING | |
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 50.8 mV | tt | met |
+| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 41.0 mV (fs) | tt ss ff sf fs | met |
+| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 38.7 mV) and at 1.32 V (43.5 mV) | ff, 85 C | met |
+| retention_60us (stretch) | 0 | 0 at 1.08 V and at 1.32 V | ff, 85 C | met |
+| mismatch_read: levels read wrong, 40 samples | 0 | 1 in each of samples 12 and 16 | ss | missed |
+| sa_offset_r01, sigma | 12 mV | 5.63 mV | ss | met |
+| sa_offset_r12, sigma | 12 mV | 1.43 mV | ss | met |
+| sa_offset_r23, sigma | 12 mV | 4.76 mV | ss | met |
+| read_cycle | 12 ns | 11.64 ns | ss | met |
+| write_cycle | 12 ns | 6.36 ns or less | ss | met |
+| power, all rails, 20 MHz | 40 uW | 124.1 uW | tt | missed |
+| read_0v96 (stretch) | 0 | 0, margin 42.5 mV | tt, 0.96 V | met |
+| allocation_gain (stretch) | none | not measured, no model yet | ff | open |
+| model_drift | 15 % | not measured, no model yet | | open |
+| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | not measured, not built yet | | open |
+
+The margins are the smallest distance, in storage-node volts, between a cell
+and the reference that it is compared with, on the side of its written level.
+The write-cycle search stops at its fifth run, which passed, so 6.36 ns is an
+upper bound.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.
@@ -76,7 +96,14 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make leakage` and `make allocation` remake the committed leakage tables and the
-generated allocation include. `bash .ci/run` is the CI entry point.
+generated allocation include. `bash .ci/run` is the CI entry point. It prints each bench's wall time.
+
+The whole sign-off run takes 49 minutes on 8 cores of this machine, against the
+aim of 30 minutes, and a shared CI host has run it 2.4 times slower. The longest
+single ngspice runs are the two retention runs (19 minutes of one core with every
+core busy, 4 minutes over the aim of 15) and the pattern at ss (17 minutes). A
+column run costs about 5 us for each of its 1240 MOS devices at every Newton
+iteration, and the pattern needs about 28,000 time points for its 128 accesses.
 
 ## Layout of the repository
 
