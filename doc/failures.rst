@@ -137,7 +137,9 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    was right just before its RWL strobe ended. In both, the compare of L3
    against R23 settled only 464 and 508 ps before the strobe's end, against
    680 to 720 ps in the passing samples, so the bit was registered before it
-   settled. The RT and ST stack has its lowest current gain at R23, where the
+   settled. The tester read L3 as 10 in sample 12, and with an unknown low bit
+   in sample 16, whose sense output was between the logic thresholds at the
+   edge. The RT and ST stack has its lowest current gain at R23, where the
    RT pair's mismatch moves the race the most. Not fixed yet: the RT is to be
    sized again from the R23 case, and the row stays on the pending list.
 
