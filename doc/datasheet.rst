@@ -226,7 +226,7 @@ committed leakage tables and the allocation.
    Allocated levels and references beside even spacing from the sensing floor.
 
 The levels are set by capacitor ratios, so they scale with VDD. The leakage
-bench (doc/design_review.rst, section 2) gives a largest drift of any level of
+bench (Design review, section 2) gives a largest drift of any level of
 7.7 mV falling and 13.7 mV rising in 30 us at ff, 85 C and 1.32 V with RSL at
 VDD.
 
@@ -292,9 +292,8 @@ volts between a cell and its reference, on the side of the written level.
    at tt, from the same run, drawn by `make plots`. In the hold RSL is at VDD
    and lifts every stored node above its read-state level.
 
-The same runs also measure some of the design budgets. The
-shortest gap between a precharge strobe and its share strobe is 164 ps (ff), and
-the RSL rise during a compare differs by at most 6.3 mV between the other
+The same runs also measure some of the design budgets. The shortest gap
+between a precharge strobe and its share strobe is 164 ps (ff), and the RSL rise during a compare differs by at most 6.3 mV between the other
 columns at L3 and at L0 (levels bench, ss samples). The shortest time from a
 rising sense output to the end of its compare is 706 ps at ss in the pattern,
 and 464 and 508 ps in the two failing mismatch samples, where the compare of L3
@@ -325,8 +324,8 @@ limit and the 35 uW design budget.
 
 The level shifters take 3.8 pJ from VHV for each write and read pair, four
 times the energy of their load. The logic, clocked at 60 MHz, takes twice its
-budget of 16 uW. The plan's fallback, a self-timed phase chain clocked once per
-access, is the next step for the logic.
+budget of 16 uW, so a self-timed phase chain clocked once per access is the next
+step for the logic.
 
 7 Open items
 ============

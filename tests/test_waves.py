@@ -198,10 +198,10 @@ def test_decision_lead_is_the_time_from_the_output_rise_to_the_strobe_fall():
     assert leads == pytest.approx([1.0e-9, 0.4e-9], abs=2e-12)
 
 
-def test_post_takes_the_shortest_decision_lead_in_either_order():
-    for first, second, shortest in ((27.0e-9, 33.6e-9, 400), (27.6e-9, 33.0e-9, 400)):
+def test_unequal_decision_leads_stay_with_their_compares_in_either_order():
+    for first, second, expected in ((27.0e-9, 33.6e-9, [1.0e-9, 0.4e-9]), (27.6e-9, 33.0e-9, [0.4e-9, 1.0e-9])):
         leads = w.decision_leads(two_compares(first, second), VDD, w.column_names())
-        assert 1e12 * min(leads) == pytest.approx(shortest, abs=2)
+        assert leads == pytest.approx(expected, abs=2e-12)
 
 
 def test_a_compare_that_ends_low_has_no_lead_and_a_stuck_output_fails():

@@ -265,6 +265,14 @@ def written_levels(waves, vdd, names, lead=20e-12):
 # Compare decisions
 # ----------------------------------------------------------------------------
 
+def compare_end(falls, start):
+    """The first fall of the RWL strobe after a compare's start."""
+    later = falls[falls > start]
+    if not later.size:
+        raise WaveError(f"the compare at {start * 1e9:.3f} ns never ends")
+    return later[0]
+
+
 def wrong_compares(waves, vdd, names, write_events, compare_events, output="sa_out", lead=20e-12):
     """(time, row, reference, written level) of every compare whose output, taken
     just before its RWL strobe falls, is on the wrong side of the reference."""
@@ -272,13 +280,11 @@ def wrong_compares(waves, vdd, names, write_events, compare_events, output="sa_o
     falls = crossings(time, signal(waves, names["rwl_en"]), vdd / 2, False, SETTLED)
     wrong = []
     for when, row, reference, *_ in compare_events:
-        later = falls[falls > when]
-        if not later.size:
-            raise WaveError(f"the compare at {when * 1e9:.3f} ns never ends")
+        end = compare_end(falls, when)
         written = [level for stamp, written_row, level in write_events if written_row == row and stamp < when]
         if not written:
             raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
-        high = value_at(time, signal(waves, output), later[0] - lead) > vdd / 2
+        high = value_at(time, signal(waves, output), end - lead) > vdd / 2
         if high != (written[-1] > reference):
             wrong.append((when, row, reference, written[-1]))
     return wrong
@@ -300,10 +306,7 @@ def decision_leads(waves, vdd, names, output="sa_out"):
     rises = crossings(time, values, vdd / 2, True, SETTLED)
     leads = []
     for start in starts:
-        later = ends[ends > start]
-        if not later.size:
-            raise WaveError(f"the compare at {start * 1e9:.3f} ns never ends")
-        end = later[0]
+        end = compare_end(ends, start)
         if value_at(time, values, end) <= vdd / 2:
             continue
         inside = rises[(rises > start) & (rises <= end)]

@@ -96,15 +96,16 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make leakage` and `make allocation` remake the committed leakage tables and the
-generated allocation include. `bash .ci/run` is the CI entry point. It prints each bench's wall time.
+generated allocation include. `bash .ci/run` is the CI entry point, and it
+prints each bench's wall time.
 
 The whole sign-off run took 49 and 54 minutes in two runs on 8 cores of this
 machine, against the aim of 30 minutes, and a shared CI host has run the benches
 2.4 times slower. The longest single ngspice runs are the two retention runs (19
 to 23 minutes of one core with every core busy, 4 to 8 minutes over the aim of
-15) and the pattern at ss (17 to 21 minutes). A
-column run costs about 5 us for each of its 1240 MOS devices at every Newton
-iteration, and the pattern needs about 28,000 time points for its 128 accesses.
+15) and the pattern at ss (17 to 21 minutes). A column run costs about 5 us for
+each of its 1240 MOS devices at every Newton iteration, and the pattern needs
+about 28,000 time points for its 128 accesses.
 
 ## Layout of the repository
 
