@@ -4,7 +4,9 @@
 
 .include allocation.spice
 
-.subckt level_gen t1 t2 t3 pch share wbl vdd vss
+.subckt level_gen t1 t2 t3 pch share clear wbl vdd vss
+
+XCLR  wbl  clear  vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Non-overlap of precharge and share

@@ -2,7 +2,13 @@
 * rsl_driver.spice   read source-line driver
 * ============================================================================
 
-.subckt rsl_driver sel strobe_n rsl vdd vss
+.subckt rsl_driver sel strobe_w strobe_r rsl vdd vss
+
+* strobe_n = nor(strobe_w, strobe_r)
+XSWP  swp      strobe_w  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XSRP  strobe_n strobe_r  swp  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+XSWN  strobe_n strobe_w  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XSRN  strobe_n strobe_r  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * row gate
 XSP   seln   sel       vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u

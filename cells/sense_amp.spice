@@ -31,6 +31,10 @@ XENN2  en     rst    vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u
 * reset, sized to hold x near VDD against the R23 cell current
 XRST   x      en     vdd    vdd  sg13_lv_pmos  w=1.00u  l=0.13u
 XRSTB  xb     en     vdd    vdd  sg13_lv_pmos  w=1.00u  l=0.13u
+* The data row's word line stays up between the compares, so the lines sit
+* low enough in that precharge for the input pair to conduct, and the pair
+* would keep the first decision against the reset. The equaliser stops it.
+XEQX   x      en     xb     vdd  sg13_lv_pmos  w=2.00u  l=0.13u
 
 * input pair, sources on the lines: 1.4 um2 for matching, wide so that
 * the held lines stay high enough to keep the R23 cell near saturation
