@@ -5,9 +5,13 @@
 `timescale 1ps/1ps
 
 module domgain_tester #(
-    parameter         PROGRAM   = "pattern",
-    parameter integer PERIOD_PS = 4000,
-    parameter integer START_PS  = 20000
+    parameter         PROGRAM       = "pattern",
+    parameter integer PERIOD_PS     = 9000,
+    parameter integer START_PS      = 20000,
+    parameter integer FIRST_PASS    = 0,
+    parameter integer LAST_PASS     = 3,
+    parameter integer WBL_HIGH      = 0,
+    parameter integer DISTURB_READS = 24
 ) (
     output logic       CLK,
     output logic       RST_N,
@@ -16,18 +20,19 @@ module domgain_tester #(
     output logic [3:0] ADDR,
     output logic [1:0] WDATA,
     output logic       MARGIN,
+    output logic       WBL_HOLD,
     input  logic [1:0] RDATA,
     input  logic       VALID,
     input  logic       CMP
 );
 
-    localparam integer SAFE_PS  = 4000;
-    localparam integer POWER_PS = 16667;
-    localparam integer HOLD_PS  = 30_000_000;
-    localparam integer HELD_ROWS = 8;
+    localparam integer RATED_PS          = 9000;
+    localparam integer POWER_PS          = 50000;
+    localparam integer HOLD_PS           = 30_000_000;
+    localparam integer HELD_ROWS         = 8;
     localparam integer LEVEL_SWAP_CYCLES = 5;
 
-    integer period = SAFE_PS;
+    integer period = PERIOD_PS;
     integer memory [16];
 
     // ------------------------------------------------------------------------
@@ -35,13 +40,18 @@ module domgain_tester #(
     // ------------------------------------------------------------------------
     //
     // The program thread rests just after a falling CLK edge. An access sets
-    // its inputs there, half a period before the edge that starts it, and
-    // keeps them until the falling edge that opens its phase 5.
+    // its inputs there, half a period before the rising edge that starts it,
+    // and the next access or idle cycle changes them at the falling edge half
+    // a period after it. The result of a read is registered at the following
+    // rising edge.
+
+    integer edges = 0;
 
     task automatic cycle();
-        #(period - period / 2);
-        CLK = 1'b1;
         #(period / 2);
+        edges++;
+        CLK = 1'b1;
+        #(period - period / 2);
         CLK = 1'b0;
     endtask
 
@@ -50,31 +60,27 @@ module domgain_tester #(
         repeat (cycles) cycle();
     endtask
 
+    // CLK stays low and REQ low until the given time
     task automatic hold_until(input realtime deadline);
         REQ = 1'b0;
         if (deadline > $realtime) #(deadline - $realtime);
     endtask
 
-    // a stall keeps CLK low in phase 1 until the given time
-    task automatic access(input bit write, input integer row, input integer level,
-                          input integer bucket = 0, input realtime stall = 0, input bit margin = 1'b0);
+    task automatic access(input bit write, input integer row, input integer level = 0,
+                          input integer bucket = 0, input bit margin = 1'b0);
         REQ    = 1'b1;
         WE     = write;
         ADDR   = row[3:0];
         WDATA  = write ? level[1:0] : 2'b00;
         MARGIN = margin;
         if (write)       memory[row] = level;
-        else if (margin) expect_read(-1, bucket);
-        else             expect_read(memory[row], bucket);
-        cycle();
-        REQ = 1'b0;
-        if (stall > $realtime) #(stall - $realtime);
-        cycle();
+        else if (margin) expect_read(row, -1, bucket);
+        else             expect_read(row, memory[row], bucket);
         cycle();
     endtask
 
-    task automatic write(input integer row, input integer level, input realtime stall = 0);
-        access(1'b1, row, level, 0, stall);
+    task automatic write(input integer row, input integer level);
+        access(1'b1, row, level);
     endtask
 
     task automatic read(input integer row, input integer bucket = 0);
@@ -83,56 +89,77 @@ module domgain_tester #(
 
     // a margin read returns its compare on CMP, which the tester does not judge
     task automatic margin_read(input integer row);
-        access(1'b0, row, 0, 0, 0, 1'b1);
+        access(1'b0, row, 0, 0, 1'b1);
     endtask
 
     // ------------------------------------------------------------------------
     // Checking
     // ------------------------------------------------------------------------
     //
-    // Every read must come back once with VALID, which is sampled at the
-    // rising CLK edge that ends the cycle after the read. Sampling there
-    // tolerates any delay of the logic and of d_cosim below one period. A
-    // margin read is queued with level -1 and only counted.
+    // A read started at edge n is registered at edge n + 1 and sampled at
+    // edge n + 2, just before the registers can move again, which tolerates
+    // any delay of the logic and of d_cosim below one period. VALID must be
+    // high at exactly those edges. A margin read is queued with level -1, so
+    // only its VALID is judged.
 
-    integer expected [$];
-    integer buckets  [$];
+    integer due [$], rows [$], levels [$], buckets [$];
     integer seen = 0, errors = 0, errors_30us = 0, errors_60us = 0;
     bit     running = 1'b0;
 
-    task automatic expect_read(input integer level, input integer bucket);
-        expected.push_back(level);
+    // called before the edge that starts the read is counted
+    task automatic expect_read(input integer row, input integer level, input integer bucket);
+        due.push_back(edges + 3);
+        rows.push_back(row);
+        levels.push_back(level);
         buckets.push_back(bucket);
     endtask
 
+    task automatic count_error(input integer bucket);
+        errors++;
+        if (bucket == 30) errors_30us++;
+        if (bucket == 60) errors_60us++;
+    endtask
+
     always @(posedge CLK)
-        if (running && VALID === 1'b1) begin
-            integer level, bucket;
-            seen++;
-            if (expected.size() == 0) begin
-                errors++;
-            end else begin
-                level  = expected.pop_front();
-                bucket = buckets.pop_front();
-                if (level >= 0 && RDATA !== level[1:0]) begin
-                    $display("wrong read %0d at %0t ps: level %0d written, %b read", seen, $time, level, RDATA);
-                    errors++;
-                    if (bucket == 30) errors_30us++;
-                    if (bucket == 60) errors_60us++;
+        if (running) begin
+            integer level;
+            while (due.size() > 0 && due[0] < edges) begin
+                $display("missing read at %0t ps: row %0d, level %0d written, no VALID", $time, rows[0], levels[0]);
+                count_error(buckets[0]);
+                drop_read();
+            end
+            if (due.size() > 0 && due[0] == edges) begin
+                level = levels[0];
+                seen++;
+                if (VALID !== 1'b1) begin
+                    $display("missing read at %0t ps: row %0d, level %0d written, VALID %b", $time, rows[0], levels[0], VALID);
+                    count_error(buckets[0]);
+                end else if (level >= 0 && RDATA !== level[1:0]) begin
+                    $display("wrong read at %0t ps: row %0d, level %0d written, %b read", $time, rows[0], level, RDATA);
+                    count_error(buckets[0]);
                 end
+                drop_read();
+            end else if (VALID !== 1'b0) begin
+                $display("extra VALID at %0t ps: VALID %b with no read due", $time, VALID);
+                errors++;
             end
         end
 
-    // a read that never returned counts as wrong
+    task automatic drop_read();
+        void'(due.pop_front());
+        void'(rows.pop_front());
+        void'(levels.pop_front());
+        void'(buckets.pop_front());
+    endtask
+
+    // two more edges bring in the last result, and a read that never came is wrong
     task automatic finish();
         idle(2);
         running = 1'b0;
-        while (buckets.size() > 0) begin
-            errors++;
-            if (buckets[0] == 30) errors_30us++;
-            if (buckets[0] == 60) errors_60us++;
-            void'(buckets.pop_front());
-            void'(expected.pop_front());
+        while (due.size() > 0) begin
+            $display("missing read at %0t ps: row %0d, level %0d written, never checked", $time, rows[0], levels[0]);
+            count_error(buckets[0]);
+            drop_read();
         end
     endtask
 
@@ -140,11 +167,11 @@ module domgain_tester #(
     // Programs
     // ------------------------------------------------------------------------
 
-    realtime start_ns, stop_ns, written;
+    realtime written, start_ns, stop_ns, swap_ns, burst_l3_ns, burst_l1_ns;
 
     initial begin
         CLK = 1'b0; RST_N = 1'b0; REQ = 1'b0; WE = 1'b0;
-        ADDR = 4'd0; WDATA = 2'd0; MARGIN = 1'b0;
+        ADDR = 4'd0; WDATA = 2'd0; MARGIN = 1'b0; WBL_HOLD = 1'b0;
         foreach (memory[row]) memory[row] = 0;
 
         // supply ramp, then reset with the clock running
@@ -155,7 +182,11 @@ module domgain_tester #(
         running = 1'b1;
 
         if (PROGRAM == "pattern") begin
-            for (integer pass = 0; pass < 4; pass++) begin
+            // pass FIRST_PASS - 1 is written first, so that every write of the
+            // run overwrites the level that the whole pattern leaves there
+            if (FIRST_PASS > 0)
+                for (integer row = 0; row < 16; row++) write(row, (row + FIRST_PASS - 1) % 4);
+            for (integer pass = FIRST_PASS; pass <= LAST_PASS; pass++) begin
                 for (integer row = 0; row < 16; row++) write(row, (row + pass) % 4);
                 for (integer row = 0; row < 16; row++) read(row);
             end
@@ -164,62 +195,78 @@ module domgain_tester #(
             $display("reads = %0d", seen);
 
         end else if (PROGRAM == "retention") begin
-            // Rows 0 to 7 hold every level twice; each read after a hold is
-            // counted against the hold's length. WBL at 0 V in the first two
-            // holds, with CLK stopped low and REQ low.
+            // Rows 0 to 7 hold every level twice, and each read is counted
+            // against its hold. WBL_HOLD drops two periods before each burst
+            // of reads, with CLK still stopped.
             for (integer row = 0; row < HELD_ROWS; row++) write(row, row % 4);
+            written = $realtime + period / 2;
             write(15, 3);
-            idle(1);
-            written = $realtime;
-            hold_until(written + HOLD_PS);
+            idle(2);
+            WBL_HOLD = (WBL_HIGH != 0);
+            hold_until(written + HOLD_PS - period / 2 - 2 * period);
+            WBL_HOLD = 1'b0;
+            hold_until(written + HOLD_PS - period / 2);
             for (integer row = 0; row < HELD_ROWS; row++) read(row, 30);
-            idle(1);
-            hold_until(written + 2 * HOLD_PS);
-            for (integer row = 0; row < HELD_ROWS; row++) read(row, 60);
-            idle(1);
-
-            // WBL at VDD: a write of L3 to row 15 is stalled in phase 1
-            for (integer row = 0; row < HELD_ROWS; row++) write(row, row % 4);
-            written = $realtime;
-            write(15, 3, written + HOLD_PS);
-            for (integer row = 0; row < HELD_ROWS; row++) read(row, 30);
-            write(15, 3, written + 2 * HOLD_PS);
+            idle(2);
+            WBL_HOLD = (WBL_HIGH != 0);
+            hold_until(written + 2 * HOLD_PS - period / 2 - 2 * period);
+            WBL_HOLD = 1'b0;
+            hold_until(written + 2 * HOLD_PS - period / 2);
             for (integer row = 0; row < HELD_ROWS; row++) read(row, 60);
             finish();
             $display("errors_30us = %0d", errors_30us);
             $display("errors_60us = %0d", errors_60us);
 
         end else if (PROGRAM == "levels") begin
-            // the second pass of reads is made with the other columns at L0
+            // the bench swaps the other columns' level in the idle stretch
             for (integer level = 0; level < 4; level++) write(5 * level, level);
             for (integer level = 0; level < 4; level++) read(5 * level);
+            swap_ns = ($realtime + (LEVEL_SWAP_CYCLES / 2) * period) / 1000.0;
             idle(LEVEL_SWAP_CYCLES);
             for (integer level = 0; level < 4; level++) read(5 * level);
             finish();
+            $display("swap_ns = %0.3f", swap_ns);
             $display("errors = %0d", errors);
 
         end else if (PROGRAM == "power") begin
-            // eight write and read pairs, back to back; the window spans pairs 1 to 7
+            // eight write and read pairs back to back; the window spans pairs
+            // 1 to 7, from half a period before an edge to the same point
             period = POWER_PS;
             idle(1);
             for (integer pair = 0; pair < 8; pair++) begin
-                if (pair == 1) start_ns = ($realtime + period - period / 2) / 1000.0;
+                if (pair == 1) start_ns = $realtime / 1000.0;
                 write((7 * pair + 3) % 16, (pair + 1) % 4);
                 read((7 * pair + 3) % 16);
             end
-            stop_ns = ($realtime + period - period / 2) / 1000.0;
+            stop_ns = $realtime / 1000.0;
             finish();
             $display("meas_start_ns = %0.3f", start_ns);
             $display("meas_stop_ns = %0.3f", stop_ns);
             $display("errors = %0d", errors);
 
         end else if (PROGRAM == "cycle_read" || PROGRAM == "cycle_write") begin
-            if (PROGRAM == "cycle_write") period = PERIOD_PS;
+            // the cycle after the last access under test keeps its period
+            period = (PROGRAM == "cycle_write") ? PERIOD_PS : RATED_PS;
             for (integer level = 0; level < 4; level++) write(5 * level, level);
-            idle(2);
-            period = (PROGRAM == "cycle_read") ? PERIOD_PS : SAFE_PS;
+            idle(1);
+            period = RATED_PS;
+            idle(1);
+            period = (PROGRAM == "cycle_read") ? PERIOD_PS : RATED_PS;
             for (integer level = 0; level < 4; level++) read(5 * level);
             finish();
+            $display("errors = %0d", errors);
+
+        end else if (PROGRAM == "disturb") begin
+            // the row's SN falls a little with every read of a burst
+            write(5, 3);
+            burst_l3_ns = ($realtime + period / 2) / 1000.0;
+            repeat (DISTURB_READS) read(5);
+            write(5, 1);
+            burst_l1_ns = ($realtime + period / 2) / 1000.0;
+            repeat (DISTURB_READS) read(5);
+            finish();
+            $display("burst_l3_ns = %0.3f", burst_l3_ns);
+            $display("burst_l1_ns = %0.3f", burst_l1_ns);
             $display("errors = %0d", errors);
 
         end else if (PROGRAM == "sequences") begin
@@ -229,7 +276,7 @@ module domgain_tester #(
             margin_read(9); write(4, 0); margin_read(4); margin_read(4);
             read(4); margin_read(4); read(4);
             idle(1); write(12, 2); idle(1); read(12); idle(1); margin_read(12);
-            idle(1); write(1, 3); idle(2); read(1);
+            idle(2); write(1, 3); idle(2); read(1); idle(2); margin_read(1);
             finish();
             $display("errors = %0d", errors);
             $display("reads = %0d", seen);

@@ -4,29 +4,14 @@
 //
 // Each module stands for exactly one sg13g2_stdcell cell and is replaced by it
 // in synthesis (flow/sequencer_cells_map.v), so the logic optimiser never
-// restructures the phase decode, a strobe's gate or buffer, a latch or the
-// clock gate. Glitch freedom rests on that structure.
+// restructures a latch, a clock gate or a gate that drives a latch enable,
+// a reset or go. Glitch freedom rests on that structure.
 
 `timescale 1ps/1ps
 
 // ----------------------------------------------------------------------------
 // Storage
 // ----------------------------------------------------------------------------
-
-// sg13g2_dfrbp_1
-module domgain_flop (
-    input  logic clk,
-    input  logic d,
-    input  logic reset_n,
-    output logic q,
-    output logic q_n
-);
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) q <= 1'b0;
-        else          q <= d;
-
-    assign q_n = ~q;
-endmodule
 
 // sg13g2_dlhrq_1
 module domgain_latch (
@@ -40,17 +25,29 @@ module domgain_latch (
         else if (gate) q = d;
 endmodule
 
-// sg13g2_dlhr_1
-module domgain_latch_dual (
+// sg13g2_dllrq_1
+module domgain_latch_low (
     input  logic d,
-    input  logic gate,
+    input  logic gate_n,
+    input  logic reset_n,
+    output logic q
+);
+    always_latch
+        if (!reset_n)    q = 1'b0;
+        else if (!gate_n) q = d;
+endmodule
+
+// sg13g2_dllr_1
+module domgain_latch_low_dual (
+    input  logic d,
+    input  logic gate_n,
     input  logic reset_n,
     output logic q,
     output logic q_n
 );
     always_latch
-        if (!reset_n)  q = 1'b0;
-        else if (gate) q = d;
+        if (!reset_n)    q = 1'b0;
+        else if (!gate_n) q = d;
 
     assign q_n = ~q;
 endmodule
@@ -73,34 +70,9 @@ endmodule
 // Gates
 // ----------------------------------------------------------------------------
 
-// sg13g2_buf_1
-module domgain_buffer (input logic a, output logic y);
-    assign y = a;
-endmodule
-
 // sg13g2_inv_1
 module domgain_inv (input logic a, output logic y);
     assign y = ~a;
-endmodule
-
-// sg13g2_nor2_1
-module domgain_nor2 (input logic a, b, output logic y);
-    assign y = ~(a | b);
-endmodule
-
-// sg13g2_nor2b_1, b inverted at its input
-module domgain_nor2b (input logic a, b_n, output logic y);
-    assign y = ~(a | ~b_n);
-endmodule
-
-// sg13g2_nand2_1
-module domgain_nand2 (input logic a, b, output logic y);
-    assign y = ~(a & b);
-endmodule
-
-// sg13g2_nand3_1
-module domgain_nand3 (input logic a, b, c, output logic y);
-    assign y = ~(a & b & c);
 endmodule
 
 // sg13g2_and2_1
@@ -108,32 +80,12 @@ module domgain_and2 (input logic a, b, output logic y);
     assign y = a & b;
 endmodule
 
-// sg13g2_and3_1
-module domgain_and3 (input logic a, b, c, output logic y);
-    assign y = a & b & c;
-endmodule
-
-// sg13g2_or2_1
-module domgain_or2 (input logic a, b, output logic y);
-    assign y = a | b;
-endmodule
-
-// sg13g2_or3_1
-module domgain_or3 (input logic a, b, c, output logic y);
-    assign y = a | b | c;
-endmodule
-
-// sg13g2_a21o_1
-module domgain_and_or (input logic a1, a2, b, output logic y);
-    assign y = (a1 & a2) | b;
+// sg13g2_nor2b_1, b inverted at its input
+module domgain_nor2b (input logic a, b_n, output logic y);
+    assign y = ~(a | ~b_n);
 endmodule
 
 // sg13g2_a21oi_1
 module domgain_and_nor (input logic a1, a2, b, output logic y);
     assign y = ~((a1 & a2) | b);
-endmodule
-
-// sg13g2_mux2_1
-module domgain_mux2 (input logic a0, a1, s, output logic y);
-    assign y = s ? a1 : a0;
 endmodule

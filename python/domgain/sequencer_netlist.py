@@ -8,15 +8,30 @@ import re
 import sys
 from pathlib import Path
 
-SUPPLIES = ("VDD", "VSS")
+SUPPLIES = ("vdd", "vss")
 
-# Subcircuit port order of domgain_sequencer, which the column decks follow.
-# Yosys does not keep the declaration order of the RTL, so it is fixed here.
+# Subcircuit ports of domgain_sequencer, which the column harnesses follow:
+# name, direction and width, buses most significant bit first. Yosys does not
+# keep the declaration order of the RTL, so the order is fixed and checked here.
 SEQUENCER_PORTS = (
-    "CLK", "RST_N", "REQ", "WE", "ADDR", "WDATA", "MARGIN", "SA_OUT",
-    "RDATA", "VALID", "CMP",
-    "sel", "rsl_en_n", "wwl_en", "wwlr_en", "rwl_en", "refsel", "t",
-    "pch_w", "share_w", "pch_r", "share_r", "pch_b", "sae", "force",
+    ("CLK",       "input",  1),
+    ("RST_N",     "input",  1),
+    ("REQ",       "input",  1),
+    ("WE",        "input",  1),
+    ("ADDR",      "input",  4),
+    ("WDATA",     "input",  2),
+    ("MARGIN",    "input",  1),
+    ("rest",      "input",  1),
+    ("bit1",      "input",  1),
+    ("bit0",      "input",  1),
+    ("RDATA",     "output", 2),
+    ("VALID",     "output", 1),
+    ("CMP",       "output", 1),
+    ("sel",       "output", 16),
+    ("go",        "output", 1),
+    ("write_en",  "output", 1),
+    ("margin_en", "output", 1),
+    ("t",         "output", 3),
 )
 
 
@@ -47,7 +62,7 @@ def read_library(path):
         if len(words) < 4:
             raise NetlistError(f"{path}: short .subckt line '{line.strip()}'")
         name, pins = words[1], [word for word in words[2:] if "=" not in word]
-        if tuple(pins[-2:]) != SUPPLIES:
+        if tuple(pin.lower() for pin in pins[-2:]) != SUPPLIES:
             raise NetlistError(f"{path}: {name} does not end its pins with VDD VSS")
         if name in cells:
             raise NetlistError(f"{path}: {name} is defined twice")
@@ -62,7 +77,7 @@ def read_library(path):
 # ----------------------------------------------------------------------------
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_") or "net"
+    return re.sub(r"[^a-z0-9_]", "_", name.lstrip("\\").lower()).strip("_") or "net"
 
 
 def port_bits(name, port):
@@ -82,8 +97,8 @@ def port_bits(name, port):
 def convert(design, library, top, order=None):
     """Ports and instance lines of a SPICE subcircuit for module top of a Yosys JSON design.
 
-    order lists the port names in subcircuit order and must name every port exactly once;
-    without it the netlist's own order is kept."""
+    order lists the ports in subcircuit order, each a name or a (name, direction, width)
+    tuple, and must name every port exactly once; without it the netlist's own order is kept."""
     modules = design.get("modules") if isinstance(design, dict) else None
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"the netlist holds no module {top}")
@@ -93,11 +108,18 @@ def convert(design, library, top, order=None):
 
     found = module["ports"]
     if order is not None:
-        order = list(order)
+        expected = [entry if isinstance(entry, tuple) else (entry, None, None) for entry in order]
+        order = [name for name, _, _ in expected]
         missing, extra = sorted(set(found) - set(order)), sorted(set(order) - set(found))
         if missing or extra or len(order) != len(set(order)):
             raise NetlistError(f"module {top} has the ports {', '.join(found)}, not those of the fixed order "
                                f"(missing {', '.join(missing) or 'none'}, extra {', '.join(extra) or 'none'})")
+        for name, direction, width in expected:
+            port = found[name]
+            if direction is not None and port.get("direction") != direction:
+                raise NetlistError(f"port {name} is an {port.get('direction')}, the fixed order has an {direction}")
+            if width is not None and len(port.get("bits", [])) != width:
+                raise NetlistError(f"port {name} has {len(port.get('bits', []))} bits, the fixed order has {width}")
     else:
         order = list(found)
 
