@@ -12,8 +12,23 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
-RTL_PROGRAMS  := pattern retention levels
-CELL_PROGRAMS := power cycle_read cycle_write
+TESTER        := benches/tester.sv
+
+# Tester runs, each built for both d_cosim tops. A run named after a program
+# takes its defaults; the others name their program and their parameters.
+RUNS     := pattern pattern_passes_0_1 pattern_passes_2_3 retention retention_wbl_high \
+            levels power cycle_read cycle_write disturb sequences
+STIMULI  := retention retention_wbl_high
+
+program_pattern_passes_0_1 := pattern
+params_pattern_passes_0_1  := FIRST_PASS=0 LAST_PASS=1
+program_pattern_passes_2_3 := pattern
+params_pattern_passes_2_3  := FIRST_PASS=2 LAST_PASS=3
+program_retention_wbl_high := retention
+params_retention_wbl_high  := WBL_HIGH=1
+
+# tester parameters of run $(1) for top $(2)
+tester_params = -P'$(2).PROGRAM="$(or $(program_$(1)),$(1))"' $(foreach p,$(params_$(1)),-P$(2).$(p))
 
 all: pattern
 
@@ -37,23 +52,23 @@ build/logic/sequencer.spice: $(SEQUENCER_RTL) flow/synth.tcl flow/sequencer_cell
 	yosys -q -l build/logic/synth.log -c flow/synth.tcl
 	$(PYTHON) -m domgain.sequencer_netlist build/logic/sequencer.json $(STDCELL_SPICE) $@
 
-build/cosim/cosim_rtl_%.vvp: benches/cosim_rtl.sv benches/tester.sv $(SEQUENCER_RTL)
+build/cosim/cosim_rtl_%.vvp: benches/cosim_rtl.sv $(TESTER) $(SEQUENCER_RTL)
 	mkdir -p build/cosim
-	iverilog -g2012 -P'domgain_cosim_rtl.PROGRAM="$*"' -o $@ benches/cosim_rtl.sv benches/tester.sv $(SEQUENCER_RTL)
+	iverilog -g2012 $(call tester_params,$*,domgain_cosim_rtl) -o $@ benches/cosim_rtl.sv $(TESTER) $(SEQUENCER_RTL)
 
-build/cosim/cosim_cells_%.vvp: benches/cosim_cells.sv benches/tester.sv
+build/cosim/cosim_cells_%.vvp: benches/cosim_cells.sv $(TESTER)
 	mkdir -p build/cosim
-	iverilog -g2012 -P'domgain_cosim_cells.PROGRAM="$*"' -o $@ benches/cosim_cells.sv benches/tester.sv
+	iverilog -g2012 $(call tester_params,$*,domgain_cosim_cells) -o $@ benches/cosim_cells.sv $(TESTER)
 
-build/stimulus/%.sp: benches/stimulus.sv benches/tester.sv python/domgain/stimulus.py | $(PYTHON)
+build/stimulus/%.sp: benches/stimulus.sv $(TESTER) python/domgain/stimulus.py | $(PYTHON)
 	mkdir -p build/stimulus
-	iverilog -g2012 -P'domgain_stimulus.PROGRAM="$*"' -o build/stimulus/$*.vvp benches/stimulus.sv benches/tester.sv
+	iverilog -g2012 $(call tester_params,$*,domgain_stimulus) -o build/stimulus/$*.vvp benches/stimulus.sv $(TESTER)
 	cd build/stimulus && vvp -n $*.vvp +table=$*.txt > $*.log
 	$(PYTHON) -m domgain.stimulus build/stimulus/$*.txt $@
 
-logic: build/logic/sequencer.spice build/stimulus/retention.sp
+logic: build/logic/sequencer.spice $(STIMULI:%=build/stimulus/%.sp)
 
-cosim: $(RTL_PROGRAMS:%=build/cosim/cosim_rtl_%.vvp) $(CELL_PROGRAMS:%=build/cosim/cosim_cells_%.vvp)
+cosim: $(RUNS:%=build/cosim/cosim_rtl_%.vvp) $(RUNS:%=build/cosim/cosim_cells_%.vvp)
 
 # ----------------------------------------------------------------------------
 # Benches

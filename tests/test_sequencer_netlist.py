@@ -33,9 +33,9 @@ def test_pins_follow_the_library_order(small):
     ports, lines = convert(small)
     assert ports == ["clk", "d1", "d0", "gclk", "q"]
     assert lines == [
-        "Xabc_12_auto_1 both_set d0 d1 VDD VSS sg13g2_nand2_1",
-        "Xgate gclk clk both_set d1 VDD VSS sg13g2_slgcp_1",
-        "Xstore_0 q gclk both_set d0 VDD VSS sg13g2_dfrbpq_1",
+        "Xabc_12_auto_1 both_set d0 d1 vdd vss sg13g2_nand2_1",
+        "Xgate gclk clk both_set d1 vdd vss sg13g2_slgcp_1",
+        "Xstore_0 q gclk both_set d0 vdd vss sg13g2_dfrbpq_1",
     ]
 
 
@@ -44,11 +44,30 @@ def test_fixed_port_order(small):
     assert ports == ["q", "d1", "d0", "clk", "gclk"]
 
 
+def test_sequencer_port_order():
+    design = json.loads((CASES / "sequencer_netlist_ports.json").read_text())
+    ports, _ = netlist.convert(design, {}, "domgain_sequencer", netlist.SEQUENCER_PORTS)
+    assert ports == ("clk rst_n req we addr3 addr2 addr1 addr0 wdata1 wdata0 margin rest bit1 bit0 "
+                     "rdata1 rdata0 valid cmp sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 "
+                     "sel5 sel4 sel3 sel2 sel1 sel0 go write_en margin_en t3 t2 t1").split()
+
+
+@pytest.mark.parametrize("port, key, value, message", [
+    ("t", "bits", [40, 41], "has 2 bits, the fixed order has 3"),
+    ("rest", "direction", "output", "is an output, the fixed order has an input"),
+])
+def test_sequencer_port_mismatch_fails(port, key, value, message):
+    design = json.loads((CASES / "sequencer_netlist_ports.json").read_text())
+    design["modules"]["domgain_sequencer"]["ports"][port][key] = value
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.convert(design, {}, "domgain_sequencer", netlist.SEQUENCER_PORTS)
+
+
 def test_written_subcircuit(small, tmp_path):
     ports, lines = convert(small)
     text = netlist.write(ports, lines, "small", "small.json", tmp_path / "small.spice")
     body = [line for line in text.splitlines() if line and not line.startswith("*")]
-    assert body[0] == ".subckt small clk d1 d0 gclk q VDD VSS"
+    assert body[0] == ".subckt small clk d1 d0 gclk q vdd vss"
     assert body[-1] == ".ends small"
     assert len(body) == 5
 

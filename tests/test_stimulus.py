@@ -17,6 +17,7 @@ def test_edges_start_at_each_change_and_keep_direction():
     assert found["rst_n"] == [(0, 0), (3000, 0), (3080, 1)]
     assert found["addr2"] == [(0, 0), (3000, 0), (3080, 1)]
     assert found["addr3"] == [(0, 0)]
+    assert found["wbl_hold"] == [(0, 0), (3000, 0), (3080, 1)]
 
 
 def test_sources_name_every_signal_at_vdd():
@@ -34,3 +35,12 @@ def test_missing_garbled_and_reversed_tables_fail(tmp_path):
     (tmp_path / "back.txt").write_text("\n".join(lines[:3] + [lines[2].replace("1000", "500")]) + "\n")
     with pytest.raises(s.StimulusError, match="goes back"):
         s.read_table(tmp_path / "back.txt")
+
+
+def test_unknown_and_missing_columns_fail(tmp_path):
+    with pytest.raises(s.StimulusError, match="unknown: force, missing: none"):
+        s.read_table(CASES / "stimulus_unknown_column.txt")
+    lines = (CASES / "stimulus_small.txt").read_text().splitlines()
+    (tmp_path / "old.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(s.StimulusError, match="unknown: none, missing: wbl_hold"):
+        s.read_table(tmp_path / "old.txt")

@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-SIGNALS = ("clk", "rst_n", "req", "we", "addr3", "addr2", "addr1", "addr0", "wdata1", "wdata0", "margin")
+SIGNALS = ("clk", "rst_n", "req", "we", "addr3", "addr2", "addr1", "addr0", "wdata1", "wdata0", "margin",
+           "wbl_hold")
 EDGE_PS = 80
 
 
@@ -20,8 +21,14 @@ def read_table(path):
     if not path.is_file():
         raise StimulusError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != ("time_ps", *SIGNALS):
-        raise StimulusError(f"{path} does not start with the header of the tester's signals")
+    if not lines:
+        raise StimulusError(f"{path} is empty")
+    header = tuple(lines[0])
+    if header != ("time_ps", *SIGNALS):
+        unknown = [name for name in header[1:] if name not in SIGNALS]
+        missing = [name for name in SIGNALS if name not in header]
+        raise StimulusError(f"{path} does not start with the header of the tester's signals "
+                            f"(unknown: {' '.join(unknown) or 'none'}, missing: {' '.join(missing) or 'none'})")
     events = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(SIGNALS) + 1 or any(word not in ("0", "1") for word in words[1:]):
