@@ -16,16 +16,15 @@ TESTER        := benches/tester.sv
 
 # Tester runs, each built for both d_cosim tops. A run named after a program
 # takes its defaults; the others name their program and their parameters.
-RUNS     := pattern pattern_passes_0_1 pattern_passes_2_3 retention retention_wbl_high \
+RUNS     := pattern_0 pattern_1 pattern_2 pattern_3 retention_low retention_high \
             levels power cycle_read cycle_write disturb sequences
-STIMULI  := retention retention_wbl_high
+STIMULI  := retention_low retention_high
 
-program_pattern_passes_0_1 := pattern
-params_pattern_passes_0_1  := FIRST_PASS=0 LAST_PASS=1
-program_pattern_passes_2_3 := pattern
-params_pattern_passes_2_3  := FIRST_PASS=2 LAST_PASS=3
-program_retention_wbl_high := retention
-params_retention_wbl_high  := WBL_HIGH=1
+$(foreach p,0 1 2 3,$(eval program_pattern_$(p) := pattern)$(eval params_pattern_$(p) := FIRST_PASS=$(p) LAST_PASS=$(p)))
+program_retention_low  := retention
+params_retention_low   := WBL_HIGH=0
+program_retention_high := retention
+params_retention_high  := WBL_HIGH=1
 
 # tester parameters of run $(1) for top $(2)
 tester_params = -P'$(2).PROGRAM="$(or $(program_$(1)),$(1))"' $(foreach p,$(params_$(1)),-P$(2).$(p))

@@ -17,8 +17,9 @@ module domgain_cosim_rtl #(
 ) (
     // rest bit1 bit0
     input  logic [2:0]  from_column,
-    // sel[15:0] go write_en margin_en t[3:1]
-    output logic [21:0] to_column
+    // CLK sel[15:0] go write_en margin_en t[3:1]; CLK only marks the edges
+    // that register results, for the capture margin
+    output logic [22:0] to_column
 );
 
     logic       CLK, RST_N, REQ, WE, MARGIN, WBL_HOLD, VALID, CMP;
@@ -36,6 +37,8 @@ module domgain_cosim_rtl #(
     ) tester (
         .CLK, .RST_N, .REQ, .WE, .ADDR, .WDATA, .MARGIN, .WBL_HOLD, .RDATA, .VALID, .CMP
     );
+
+    assign to_column[22] = CLK;
 
     domgain_sequencer sequencer (
         .CLK, .RST_N, .REQ, .WE, .ADDR, .WDATA, .MARGIN, .RDATA, .VALID, .CMP,

@@ -23,7 +23,7 @@
 + wwl15 wwlr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11
 + rwl12 rwl13 rwl14 rwl15 rwlr0 rwlr1 rwlr2 rsl0 rsl1 rsl2 rsl3 rsl4 rsl5
 + rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 wbl vdd_timer
-+ vdd_drive vdd_wwl vhv_data vhv_ref vdd_rwl vdd_rsl vdd_level vdd_ref
++ vdd_ctl vdd_wwl vhv_data vhv_ref vdd_rwl vdd_rsl vdd_level vdd_ref
 + vdd_pre vdd_sa vss
 
 * ----------------------------------------------------------------------------
@@ -32,7 +32,7 @@
 
 xtimer  go  write_en  margin_en  out  outb  rest  bit1  bit0  wwl_en  rsl_w
 + rsl_r  rwl_en  ref_en0  ref_en1  ref_en2  pch_w  share_w  clear_w  pch_r
-+ share_r  pch_b  sae  vdd_timer  vdd_drive  vss  access_timer
++ share_r  pch_b  sae  vdd_timer  vdd_ctl  vss  access_timer
 
 * column-wide strobes, about 100 um each
 xw_wwl_en   wwl_en   vss  cparasitic  c=20f

@@ -46,11 +46,12 @@ def test_reader_refuses_missing_garbled_and_ragged_files(tmp_path):
 
 
 def column_waves(level, cell_volts, reference, reference_volts, extra_sel=None):
-    """One write of a level into row 3, then one compare of row 3 against one reference."""
+    """One write of a level into row 3, then one compare of row 3 against one
+    reference: its word line rises at 25 ns and the precharge falls at 26 ns."""
     time = np.linspace(0, 40e-9, 4001)
     names = w.column_names()
     waves = {"time": time}
-    for name in names["sel"] + names["refsel"] + names["code"] + names["cell"] + names["ref"]:
+    for name in names["sel"] + names["ref_en"] + names["code"] + names["cell"] + names["ref"]:
         waves[name] = np.zeros_like(time)
     waves[names["sel"][3]] = np.full_like(time, VDD)
     if extra_sel is not None:
@@ -58,20 +59,32 @@ def column_waves(level, cell_volts, reference, reference_volts, extra_sel=None):
     waves[names["wwl_en"]] = pulse(time, 4e-9, 10e-9)
     for k in range(level):
         waves[names["code"][k]] = pulse(time, 1e-9, 12e-9)
-    waves[names["rwl_en"]] = pulse(time, 26e-9, 28e-9)
-    waves[names["refsel"][reference]] = np.full_like(time, VDD)
+    waves[names["ref_en"][reference]] = pulse(time, 25e-9, 27e-9)
+    waves[names["pch_b"]] = VDD - pulse(time, 26e-9, 28.5e-9)
+    waves[names["share_r"]] = pulse(time, 20.3e-9, 30e-9)
     waves[names["cell"][3]] = np.full_like(time, cell_volts)
     waves[names["ref"][reference]] = np.full_like(time, reference_volts)
-    waves["xcol.xlevel.pch_on"] = VDD - pulse(time, 4e-9, 16e-9)
-    waves["xcol.xlevel.share_on"] = pulse(time, 4.2e-9, 15.85e-9)
-    waves["xcol.xref.pch_on"] = VDD - pulse(time, 20e-9, 24e-9)
-    waves["xcol.xref.share_on"] = pulse(time, 20.3e-9, 23.6e-9)
+    waves[names["out"]] = np.zeros_like(time)
+    waves[names["outb"]] = np.zeros_like(time)
+    waves["xcol.pch_w"] = VDD - pulse(time, 4e-9, 16e-9)
+    waves["xcol.share_w"] = pulse(time, 4.2e-9, 15.85e-9)
+    waves["xcol.pch_r"] = VDD - pulse(time, 20e-9, 31e-9)
+    waves["xcol.share_r"] = waves[names["share_r"]]
     return waves
 
 
 def test_a_write_is_read_as_its_row_and_level():
     found = w.writes(column_waves(2, 0.8, 1, 0.72), VDD, w.column_names())
     assert [(row, level) for _, row, level in found] == [(3, 2)]
+
+
+def test_a_compare_starts_where_the_precharge_falls_after_its_word_line():
+    found = w.compares(column_waves(2, 0.8, 1, 0.72), VDD, w.column_names())
+    assert len(found) == 1
+    start, row, reference, cell, volts = found[0]
+    assert start == pytest.approx(26.01e-9, abs=2e-12)
+    assert (row, reference) == (3, 1)
+    assert (cell, volts) == (pytest.approx(0.8), pytest.approx(0.72))
 
 
 def test_margin_sign_follows_the_written_level():
@@ -89,6 +102,13 @@ def test_two_selected_rows_are_an_error():
         w.compares(column_waves(2, 0.8, 1, 0.72, extra_sel=5), VDD, w.column_names())
 
 
+def test_a_compare_that_never_starts_is_an_error():
+    waves = column_waves(2, 0.8, 1, 0.72)
+    waves[w.column_names()["pch_b"]] = np.full_like(waves["time"], VDD)
+    with pytest.raises(w.WaveError, match="never starts"):
+        w.compares(waves, VDD, w.column_names())
+
+
 def test_gaps_take_the_worst_edge_in_either_order():
     time = np.linspace(0, 20e-9, 20001)
     precharge = VDD - pulse(time, 4e-9, 12e-9)
@@ -101,10 +121,15 @@ def test_gaps_take_the_worst_edge_in_either_order():
 
 
 def test_post_figures_of_a_known_run():
-    found = column_post.figures(column_waves(3, 1.0, 2, 0.9), VDD)
+    waves = column_waves(3, 1.0, 2, 0.9)
+    waves["xcol.out"] = pulse(waves["time"], 27.0e-9, 28.5e-9)
+    found = column_post.figures(waves, VDD)
     assert found["compares"] == 1
     assert found["read_margin_mv"] == pytest.approx(100.0, abs=1e-6)
     assert found["share_gap_ps"] == pytest.approx(150.0, abs=3)
+    assert found["wrong_compares"] == 0
+    assert found["slowest_decision_ps"] == pytest.approx(1000.0, abs=3)
+    assert found["window_ps"] == pytest.approx(2500.0, abs=3)
 
 
 def test_bursts_split_at_long_pauses():
@@ -167,54 +192,81 @@ def test_written_levels_are_taken_before_the_word_line_falls():
     time = waves["time"]
     # the node settles at 0.83 V in the share and is pulled down by the WWL fall at 10 ns
     waves[names["cell"][3]] = np.where(time < 10e-9, 0.83, 0.80)
-    waves[names["wwlr_en"]] = pulse(time, 18e-9, 22e-9)
-    found = w.written_levels(waves, VDD, names)
+    found = w.written_levels(waves, VDD, names, w.compares(waves, VDD, names))
     assert found["L2"] == pytest.approx(0.83)
     assert found["R12"] == pytest.approx(0.72)
 
 
-def test_wrong_compares_flag_the_output_on_the_wrong_side():
-    names = w.column_names()
+def two_compares(first, second):
+    """Two compares of row 3 holding L2, against R12 (window 26 to 28.5 ns)
+    and R23 (window 30 to 33 ns, ended by the share). Each argument is
+    (output that rises, time) or None for a compare that never decides."""
     waves = column_waves(2, 0.8, 1, 0.72)
+    names = w.column_names()
     time = waves["time"]
-    waves["sa_out"] = pulse(time, 27e-9, 29e-9)
-    events = w.compares(waves, VDD, names)
-    assert w.wrong_compares(waves, VDD, names, w.writes(waves, VDD, names), events) == []
-    waves["sa_out"] = np.zeros_like(time)
-    assert len(w.wrong_compares(waves, VDD, names, w.writes(waves, VDD, names), events)) == 1
-
-
-def two_compares(first_rise, second_rise):
-    """Two compares, strobes 26-28 ns and 32-34 ns, each output rising at the given time."""
-    time = np.linspace(0, 40e-9, 4001)
-    waves = {"time": time, w.column_names()["rwl_en"]: pulse(time, 26e-9, 28e-9) + pulse(time, 32e-9, 34e-9)}
-    waves["sa_out"] = pulse(time, first_rise, 28.5e-9) + pulse(time, second_rise, 34.5e-9)
+    waves[names["ref_en"][2]] = pulse(time, 29.5e-9, 31e-9)
+    waves[names["pch_b"]] = VDD - pulse(time, 26e-9, 28.5e-9) - pulse(time, 30e-9, 34e-9)
+    waves[names["share_r"]] = pulse(time, 20.3e-9, 33e-9)
+    waves["xcol.share_r"] = waves[names["share_r"]]
+    waves[names["ref"][2]] = np.full_like(time, 0.95)
+    for decision, stop in ((first, 28.5e-9), (second, 34e-9)):
+        if decision is not None:
+            side, when = decision
+            waves[names[side]] = waves[names[side]] + pulse(time, when, stop)
     return waves
 
 
-def test_decision_lead_is_the_time_from_the_output_rise_to_the_strobe_fall():
-    leads = w.decision_leads(two_compares(27.0e-9, 33.6e-9), VDD, w.column_names())
-    # both crossings sit half an edge after the start of their ramps
-    assert leads == pytest.approx([1.0e-9, 0.4e-9], abs=2e-12)
+def decided_of(waves):
+    names = w.column_names()
+    return w.decisions(waves, VDD, names, w.compares(waves, VDD, names))
 
 
-def test_unequal_decision_leads_stay_with_their_compares_in_either_order():
-    for first, second, expected in ((27.0e-9, 33.6e-9, [1.0e-9, 0.4e-9]), (27.6e-9, 33.0e-9, [0.4e-9, 1.0e-9])):
-        leads = w.decision_leads(two_compares(first, second), VDD, w.column_names())
-        assert leads == pytest.approx(expected, abs=2e-12)
+def test_decisions_take_the_first_output_inside_each_window():
+    found = decided_of(two_compares(("out", 27.0e-9), ("outb", 31.2e-9)))
+    assert [(round(start * 1e12), round(end * 1e12)) for start, end, *_ in found] == [(26010, 28510), (30010, 33010)]
+    assert [when for _, _, when, _ in found] == [pytest.approx(27.01e-9, abs=2e-12), pytest.approx(31.21e-9, abs=2e-12)]
+    assert [high for *_, high in found] == [True, False]
 
 
-def test_a_compare_that_ends_low_has_no_lead_and_a_stuck_output_fails():
-    waves = two_compares(27.0e-9, 33.6e-9)
-    waves["sa_out"] = pulse(waves["time"], 27.0e-9, 28.5e-9)
-    assert w.decision_leads(waves, VDD, w.column_names()) == pytest.approx([1.0e-9], abs=2e-12)
-    waves["sa_out"] = np.full_like(waves["time"], VDD)
-    with pytest.raises(w.WaveError, match="never reset"):
-        w.decision_leads(waves, VDD, w.column_names())
+def test_unequal_decisions_give_the_slowest_and_the_shortest_lead_in_either_order():
+    for first, second in (((("out", 27.0e-9)), ("outb", 32.4e-9)), (("out", 28.0e-9), ("outb", 30.6e-9))):
+        slowest, window, lead = w.decision_times(decided_of(two_compares(first, second)))
+        expected = max(first[1] - 26e-9, second[1] - 30e-9)
+        assert slowest == pytest.approx(expected, abs=2e-12)
+        assert window == pytest.approx(2.5e-9, abs=2e-12)
+        assert lead == pytest.approx(min(28.5e-9 - first[1], 33e-9 - second[1]), abs=2e-12)
 
 
-def test_decision_leads_need_the_sense_output():
-    waves = two_compares(27.0e-9, 33.6e-9)
-    del waves["sa_out"]
+def test_wrong_and_missing_decisions_are_counted():
+    names = w.column_names()
+    right = two_compares(("out", 27.0e-9), ("outb", 31.2e-9))
+    writes = w.writes(right, VDD, names)
+    events = w.compares(right, VDD, names)
+    assert w.wrong_compares(writes, events, decided_of(right)) == []
+    swapped = two_compares(("outb", 27.0e-9), ("outb", 31.2e-9))
+    assert [reference for _, _, reference, _ in w.wrong_compares(writes, events, decided_of(swapped))] == [1]
+    silent = two_compares(("out", 27.0e-9), None)
+    assert [reference for _, _, reference, _ in w.wrong_compares(writes, events, decided_of(silent))] == [2]
+    with pytest.raises(w.WaveError, match="no compare decided"):
+        w.decision_times(decided_of(two_compares(None, None)))
+
+
+def test_decisions_need_the_latch_outputs():
+    waves = two_compares(("out", 27.0e-9), ("outb", 31.2e-9))
+    del waves["xcol.outb"]
     with pytest.raises(w.WaveError):
-        w.decision_leads(waves, VDD, w.column_names())
+        decided_of(waves)
+
+
+def test_capture_margin_runs_from_the_registering_edge_to_the_next_latch_change():
+    time = np.linspace(0, 60e-9, 6001)
+    clock = pulse(time, 10e-9, 15e-9) + pulse(time, 20e-9, 25e-9) + pulse(time, 30e-9, 35e-9)
+    bit1 = pulse(time, 17e-9, 22.0e-9)
+    bit0 = pulse(time, 18e-9, 31.5e-9)
+    waves = {"time": time, "clk": clock, "bit1": bit1, "bit0": bit0}
+    margins = w.capture_margins(waves, VDD, "clk", ["bit1", "bit0"], [19e-9, 29e-9])
+    assert margins == [pytest.approx(2.0e-9, abs=2e-12), pytest.approx(1.5e-9, abs=2e-12)]
+    swapped = {"time": time, "clk": clock, "bit1": bit0, "bit0": bit1}
+    assert w.capture_margins(swapped, VDD, "clk", ["bit1", "bit0"], [19e-9, 29e-9]) == margins
+    with pytest.raises(w.WaveError, match="no clock edge"):
+        w.capture_margins(waves, VDD, "clk", ["bit1", "bit0"], [40e-9])

@@ -89,14 +89,17 @@ def one_high(waves, names, when, threshold, what):
 
 def column_names(prefix="xcol"):
     return {
-        "wwl_en": f"{prefix}.wwl_en_b",
-        "wwlr_en": f"{prefix}.wwlr_en_b",
-        "rwl_en": f"{prefix}.rwl_en_b",
-        "code": [f"{prefix}.t{k}_b" for k in (1, 2, 3)],
-        "sel": [f"{prefix}.sel{r}_b" for r in range(16)],
-        "refsel": [f"{prefix}.refsel{k}_b" for k in range(3)],
+        "wwl_en": f"{prefix}.wwl_en",
+        "pch_b": f"{prefix}.pch_b",
+        "share_r": f"{prefix}.share_r",
+        "out": f"{prefix}.out",
+        "outb": f"{prefix}.outb",
+        "code": ["t1", "t2", "t3"],
+        "sel": [f"sel{r}" for r in range(16)],
+        "ref_en": [f"{prefix}.ref_en{k}" for k in range(3)],
         "cell": [f"{prefix}.xcell{r}.sn" for r in range(16)],
         "ref": [f"{prefix}.xref{k}.sn" for k in range(3)],
+        "bits": ["bit1", "bit0"],
     }
 
 
@@ -115,28 +118,43 @@ def writes(waves, vdd, names):
 
 
 def compares(waves, vdd, names, lead=20e-12):
-    """(time, row, reference, cell volts, reference volts) of every compare, sampled just before the RWL strobe."""
+    """(start, row, reference, cell volts, reference volts) of every compare.
+
+    A compare belongs to the rise of its reference's word-line strobe and
+    starts where the bitline precharge falls after it; both storage nodes
+    are sampled just before that.
+    """
+    time = waves["time"]
+    starts = crossings(time, signal(waves, names["pch_b"]), vdd / 2, False, SETTLED)
     found = []
-    for when in crossings(waves["time"], signal(waves, names["rwl_en"]), vdd / 2, True, SETTLED):
-        row = one_high(waves, names["sel"], when, vdd / 2, "row selects")
-        reference = one_high(waves, names["refsel"], when, vdd / 2, "reference selects")
-        sample = when - lead
-        cell = value_at(waves["time"], signal(waves, names["cell"][row]), sample)
-        volts = value_at(waves["time"], signal(waves, names["ref"][reference]), sample)
-        found.append((float(when), row, reference, cell, volts))
-    return found
+    for reference, strobe in enumerate(names["ref_en"]):
+        for when in crossings(time, signal(waves, strobe), vdd / 2, True, SETTLED):
+            later = starts[starts > when]
+            if not later.size:
+                raise WaveError(f"the compare against R{reference} at {when * 1e9:.3f} ns never starts")
+            start = float(later[0])
+            row = one_high(waves, names["sel"], start, vdd / 2, "row selects")
+            cell = value_at(time, signal(waves, names["cell"][row]), start - lead)
+            volts = value_at(time, signal(waves, names["ref"][reference]), start - lead)
+            found.append((start, row, reference, cell, volts))
+    return sorted(found)
 
 
 def read_margins(write_events, compare_events):
     """Signed margin of each compare, in volts: positive when the cell lies on its written level's side."""
     margins = []
     for when, row, reference, cell, volts in compare_events:
-        written = [level for time, written_row, level in write_events if written_row == row and time < when]
-        if not written:
-            raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
-        above = written[-1] > reference
+        written = written_before(write_events, row, when)
+        above = written > reference
         margins.append((when, row, reference, (cell - volts) if above else (volts - cell)))
     return margins
+
+
+def written_before(write_events, row, when):
+    written = [level for time, written_row, level in write_events if written_row == row and time < when]
+    if not written:
+        raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
+    return written[-1]
 
 
 def bursts(events, pause):
@@ -243,21 +261,19 @@ def rsl_difference(rises):
 # Levels as written
 # ----------------------------------------------------------------------------
 
-def written_levels(waves, vdd, names, lead=20e-12):
-    """{name: mean volts} of each data level and reference, sampled just before its WWL falls."""
+def written_levels(waves, vdd, names, compare_events, lead=20e-12):
+    """{name: mean volts} of each data level, sampled just before its WWL
+    falls, and of each reference, sampled at the start of its compares."""
     time = waves["time"]
     found = {}
-    levels = {when: level for when, _, level in writes(waves, vdd, names)}
-    rows = {when: row for when, row, _ in writes(waves, vdd, names)}
     falls = crossings(time, signal(waves, names["wwl_en"]), vdd / 2, False, SETTLED)
-    for start, level in levels.items():
+    for start, row, level in writes(waves, vdd, names):
         later = falls[falls > start]
         if later.size:
-            volts = value_at(time, signal(waves, names["cell"][rows[start]]), later[0] - lead)
+            volts = value_at(time, signal(waves, names["cell"][row]), later[0] - lead)
             found.setdefault(f"L{level}", []).append(volts)
-    for fall in crossings(time, signal(waves, names["wwlr_en"]), vdd / 2, False, SETTLED):
-        for index, name in enumerate(("R01", "R12", "R23")):
-            found.setdefault(name, []).append(value_at(time, signal(waves, names["ref"][index]), fall - lead))
+    for _, _, reference, _, volts in compare_events:
+        found.setdefault(("R01", "R12", "R23")[reference], []).append(volts)
     return {name: float(np.mean(values)) for name, values in found.items()}
 
 
@@ -265,52 +281,78 @@ def written_levels(waves, vdd, names, lead=20e-12):
 # Compare decisions
 # ----------------------------------------------------------------------------
 
-def compare_end(falls, start):
-    """The first fall of the RWL strobe after a compare's start."""
-    later = falls[falls > start]
+def compare_end(waves, vdd, names, start):
+    """The end of the window that starts at 'start': the bitline precharge
+    rising again, or the reference share falling at the end of the access."""
+    time = waves["time"]
+    ends = [crossings(time, signal(waves, names["pch_b"]), vdd / 2, True, start),
+            crossings(time, signal(waves, names["share_r"]), vdd / 2, False, start)]
+    later = np.concatenate(ends)
     if not later.size:
         raise WaveError(f"the compare at {start * 1e9:.3f} ns never ends")
-    return later[0]
+    return float(later.min())
 
 
-def wrong_compares(waves, vdd, names, write_events, compare_events, output="sa_out", lead=20e-12):
-    """(time, row, reference, written level) of every compare whose output, taken
-    just before its RWL strobe falls, is on the wrong side of the reference."""
+def decisions(waves, vdd, names, compare_events):
+    """(start, end, decided, high) of every compare: the window, the first
+    rise of either latch output inside it (None if neither rose), and
+    whether it was the output for a cell above its reference."""
     time = waves["time"]
-    falls = crossings(time, signal(waves, names["rwl_en"]), vdd / 2, False, SETTLED)
+    outputs = [crossings(time, signal(waves, names[side]), vdd / 2, True, SETTLED) for side in ("out", "outb")]
+    found = []
+    for start, *_ in compare_events:
+        end = compare_end(waves, vdd, names, start)
+        first = [(float(rises[(rises > start) & (rises <= end)][0]), side)
+                 for side, rises in enumerate(outputs) if np.any((rises > start) & (rises <= end))]
+        if not first:
+            found.append((start, end, None, None))
+            continue
+        when, side = min(first)
+        found.append((start, end, when, side == 0))
+    return found
+
+
+def wrong_compares(write_events, compare_events, decided):
+    """(time, row, reference, written level) of every compare that decided
+    on the wrong side of its reference or did not decide in its window."""
     wrong = []
-    for when, row, reference, *_ in compare_events:
-        end = compare_end(falls, when)
-        written = [level for stamp, written_row, level in write_events if written_row == row and stamp < when]
-        if not written:
-            raise WaveError(f"row {row} is read at {when * 1e9:.3f} ns before any write")
-        high = value_at(time, signal(waves, output), end - lead) > vdd / 2
-        if high != (written[-1] > reference):
-            wrong.append((when, row, reference, written[-1]))
+    for (start, row, reference, *_), (_, _, when, high) in zip(compare_events, decided):
+        level = written_before(write_events, row, start)
+        if when is None or high != (level > reference):
+            wrong.append((start, row, reference, level))
     return wrong
 
 
-def decision_leads(waves, vdd, names, output="sa_out"):
-    """For every compare whose output ends high, the time from its last rise
-    through VDD/2 to the fall of the RWL strobe that ends the compare.
+def decision_times(decided):
+    """(slowest decision after its window's start, shortest window, shortest
+    lead of a decision before its window's end), in seconds, over the
+    compares that decided."""
+    made = [(when - start, end - start, end - when) for start, end, when, _ in decided if when is not None]
+    if not made:
+        raise WaveError("no compare decided inside its window")
+    return max(m[0] for m in made), min(m[1] for m in made), min(m[2] for m in made)
 
-    The output is reset low in every precharge, so a compare that ends high
-    with no rise inside its strobe is an error.  Compares that end low show
-    no edge on this output and are left out.
-    """
+
+# ----------------------------------------------------------------------------
+# Capture of the result latches
+# ----------------------------------------------------------------------------
+
+def capture_margins(waves, vdd, clock, bits, read_ends):
+    """For every read, the time from the rising clock edge that registers
+    its result (the first after the read has ended) to the next change of
+    either result latch. A read whose latches never change again is left
+    out, because nothing can race its capture."""
     time = waves["time"]
-    strobe = signal(waves, names["rwl_en"])
-    values = signal(waves, output)
-    starts = crossings(time, strobe, vdd / 2, True, SETTLED)
-    ends = crossings(time, strobe, vdd / 2, False, SETTLED)
-    rises = crossings(time, values, vdd / 2, True, SETTLED)
-    leads = []
-    for start in starts:
-        end = compare_end(ends, start)
-        if value_at(time, values, end) <= vdd / 2:
-            continue
-        inside = rises[(rises > start) & (rises <= end)]
-        if not inside.size:
-            raise WaveError(f"{output} is high through the compare at {start * 1e9:.3f} ns and was never reset")
-        leads.append(float(end - inside[-1]))
-    return leads
+    edges = crossings(time, signal(waves, clock), vdd / 2, True, SETTLED)
+    changes = np.sort(np.concatenate([np.concatenate([crossings(time, signal(waves, bit), vdd / 2, rising, SETTLED)
+                                                      for rising in (True, False)]) for bit in bits]))
+    margins = []
+    for end in read_ends:
+        after = edges[edges > end]
+        if not after.size:
+            raise WaveError(f"no clock edge registers the read that ends at {end * 1e9:.3f} ns")
+        edge = float(after[0])
+        later = changes[changes > edge]
+        if later.size:
+            margins.append(float(later[0]) - edge)
+    return margins
