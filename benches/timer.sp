@@ -54,13 +54,13 @@ xmg  margin_en  mg_a  vdd  0  sg13g2_buf_1
 * Timer and strobe loads
 * ----------------------------------------------------------------------------
 
-xtimer go write_en margin_en out outb rest bit1 bit0 wwl_en rsl_w rsl_r rwl_en
+xtimer go write_en margin_en out outb rest bit1 bit0 wwl_en rsl_en rsl_r rwl_en
 + ref_en0 ref_en1 ref_en2 pch_w share_w clear_w pch_r share_r pch_b sae vdd_timer
 + vdd_drive 0 access_timer
 
 * column-wide strobes: wire and fifteen more driver inputs
 cw_wwl   wwl_en  0  36f
-cw_rslw  rsl_w   0  36f
+cw_rslw  rsl_en  0  36f
 cw_rslr  rsl_r   0  36f
 cw_rwl   rwl_en  0  30f
 cw_pchb  pch_b   0  20f

@@ -97,7 +97,7 @@ XON  q    q_n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
 * ----------------------------------------------------------------------------
 
 .subckt access_timer go write_en margin_en out outb rest bit1 bit0
-+ wwl_en rsl_w rsl_r rwl_en ref_en0 ref_en1 ref_en2 pch_w share_w clear_w
++ wwl_en rsl_en rsl_r rwl_en ref_en0 ref_en1 ref_en2 pch_w share_w clear_w
 + pch_r share_r pch_b sae vdd vdd_drive vss
 
 * Start on the rising go edge only, so a long CLK-high half never restarts
@@ -143,16 +143,16 @@ xr6  lead2   step4  run_late  vdd  vss  rise_delay  rlen=40u   cside=2.0u
 xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 
 * write steps (delays at ss)
-* 1.5 ns  segments precharged, word line up, node erased
+* 2.0 ns  segments precharged, word line up, node erased
 * 0.2 ns  gap before the share
 * 1.5 ns  node settles to the shared level
-* 0.8 ns  word line falls with the share held
+* 1.5 ns  word line falls with the share held
 * 0.2 ns  gap before the clear
 * 0.4 ns  write bitline cleared
-xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
+xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=130u  cside=2.8u
 xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=8u    cside=1.2u
 xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
-xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=62u   cside=2.0u
+xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
 xw5  wstep4  wstep5  run_late  vdd  vss  rise_delay  rlen=10u   cside=1.2u
 xw6  wstep5  wstep6  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.5u
 
@@ -221,7 +221,9 @@ xrest      run_n    done_n    rest_n          vdd  vss  timer_nand2
 xo_wwl_n   wwl_en_i  wwl_en_n   vdd        vss  timer_inv
 xo_wwl     wwl_en_n  wwl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
 xo_rwl     rwl_n     rwl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
-xo_rsl_w   write0_n  rsl_w      vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
+xrsl_any   write0_n  rsl_r_n   rsl_any         vdd  vss  timer_nand2
+xrsl_any_n rsl_any   rsl_any_n  vdd        vss  timer_inv
+xo_rsl_en  rsl_any_n rsl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
 xo_rsl_r   rsl_r_n   rsl_r      vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
 xo_pch_b   sae_i     pch_b      vdd_drive  vss  timer_inv  wn=1.5u  wp=3.0u
 xo_sae_n   sae_i     sae_n      vdd        vss  timer_inv

@@ -49,16 +49,16 @@ XS1P  div1   mid_share_n wblr1 vdd sg13_lv_pmos  w=4.0u  l=0.13u
 XC1   div1   vss  cap_cmim  w={ref12_side}  l={ref12_side}
 
 * ----------------------------------------------------------------------------
-* R23: line at VDD shared into a divider at VSS
+* R23: divider at VDD shared into its line at VSS
 * ----------------------------------------------------------------------------
 
-* a divider at VSS takes the least capacitance for a level this high
-* R23 sits high enough for the pmos to carry the share, and its divider is
-* small, so its switches are kept small
-XP2   wblr2  pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
-XN2   div2   pch_g    vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
-XS2N  div2   share_g  wblr2  vss  sg13_lv_nmos  w=1.0u  l=0.13u
-XS2P  div2   share_p  wblr2  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+* With the word line held at VHV, the line includes the reference cell's
+* node, and the write transistor has too little overdrive at ss to lift it
+* to VDD. The line is erased instead, and the large divider carries R23 up.
+XP2   div2   pch_off  vdd    vdd  sg13_lv_pmos  w=2.0u  l=0.13u
+XN2   wblr2  pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XS2N  div2   share_g  wblr2  vss  sg13_lv_nmos  w=4.0u  l=0.13u
+XS2P  div2   share_p  wblr2  vdd  sg13_lv_pmos  w=4.0u  l=0.13u
 XC2   div2   vss  cap_cmim  w={ref23_side}  l={ref23_side}
 
 * ----------------------------------------------------------------------------
