@@ -89,7 +89,7 @@ leakage: venv
 
 # Sensing floor from the cell_read bench at ss; margins from the read-chain
 # budget; coupling and parasitics from the levels written at tt.
-RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.021
+RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.021 --reads 600 --disturb-per-read 0.15e-3
 
 allocation: venv
 	$(PYTHON) -m domgain.allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json \

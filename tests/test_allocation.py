@@ -9,21 +9,26 @@ import numpy as np
 import pytest
 
 from domgain import allocation as a
+from domgain import disturb
 
 CASES = Path(__file__).parent / "cases"
 RATE = 100.0     # V/s: 1 pA out of 10 fF
 
 
-def table(path, falling="high_wbl0", vdd=1.0):
-    """Every level above 50 mV falls at RATE in one WBL state and holds in the other; no lift."""
+def table(path, falling="high_wbl0", vdd=1.0, lift=1.0, channel=0.0):
+    """Every level above 50 mV falls at RATE in one WBL state and holds in the other.
+
+    The node at rest is 'lift' times its read-state voltage, and the read
+    state adds 'channel' farads of channel capacitance at every voltage.
+    """
     sn = np.linspace(0, 1.6, 81)
     fall = np.where(sn > 0.05, 1e-12, 0.0)
     current = {state: {"total": (fall if state == falling else 0 * fall).tolist()} for state in a.WBL_STATES}
     fractions = np.linspace(0, 1, 21)
-    hold = {state: {"start_v": (fractions * vdd).tolist(), "lifted_v": (fractions * vdd).tolist(),
+    hold = {state: {"start_v": (fractions * vdd).tolist(), "lifted_v": (fractions * vdd * lift).tolist(),
                     "end_v": (fractions * vdd).tolist()} for state in a.WBL_STATES}
     record = {"vdd": vdd, "hold_seconds": 3e-5, "sn_v": sn.tolist(), "current_a": current,
-              "capacitance_f": {"sn_v": [0.0, 1.6], "rsl_low": [1e-14, 1e-14], "rsl_high": [1e-14, 1e-14]},
+              "capacitance_f": {"sn_v": [0.0, 1.6], "rsl_low": [1e-14 + channel] * 2, "rsl_high": [1e-14, 1e-14]},
               "hold": hold}
     path.write_text(json.dumps(record))
     return path
@@ -90,3 +95,85 @@ def test_garbled_written_levels_fail(tmp_path):
     (tmp_path / "w.json").write_text('{"sizes": {"seg_a": 1}, "levels": {}}')
     with pytest.raises(a.TableError, match="not a table of written levels"):
         a.load_written(tmp_path / "w.json")
+
+
+# ----------------------------------------------------------------------------
+# Read disturb
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("falling", a.WBL_STATES)
+def test_reads_take_their_loss_from_the_hold(tmp_path, falling):
+    cell = a.load_cell(table(tmp_path / "t.json", falling))
+    rules = a.Rules(0.3, 0.05, 0.02, 1.0, reads=600, disturb_v={"L1": 0.05e-3, "L2": 0.05e-3, "L3": 0.05e-3})
+    seconds, placed = a.allocate([cell], rules)
+    # 600 reads take 30 mV of the 0.18 V that each level may lose
+    assert seconds == pytest.approx(0.15 / RATE, rel=0.01)
+    for name, value in {"L1": 0.5, "R12": 0.55, "L2": 0.75, "R23": 0.8}.items():
+        assert placed[name] == pytest.approx(value, abs=2e-3)
+    assert a.retention([cell], rules, placed) == pytest.approx(seconds, rel=0.01)
+    # a 30 us hold loses 3 mV, so 177 mV remain for reads
+    for level, volts in a.read_reserves(cell, rules, placed).items():
+        assert volts == pytest.approx(0.177, abs=2e-3), level
+
+
+def test_reads_fall_at_rest_through_the_lift(tmp_path):
+    cell = a.load_cell(table(tmp_path / "t.json", falling="none", lift=1.25))
+    rules = a.Rules(0.3, 0.05, 0.02, 1.0, reads=600, disturb_v={"L1": 0.1e-3, "L2": 0.1e-3, "L3": 0.1e-3})
+    _, placed = a.allocate([cell], rules)
+    # 60 mV at rest is 48 mV in the read state, above the read margin
+    assert placed["L1"] == pytest.approx(0.3 + 0.02 + 0.048, abs=2e-3)
+    reserves = a.read_reserves(cell, rules, placed)
+    assert reserves["L1"] == pytest.approx(0.06, abs=2e-3)
+
+
+def test_levels_without_a_figure_scale_by_channel_charge(tmp_path):
+    cell = a.load_cell(table(tmp_path / "t.json", channel=4e-15))
+    assert cell.channel_charge(0.5) == pytest.approx(2e-15, rel=1e-6)
+    rules = a.Rules(0.3, 0.05, 0.02, 0.9, reads=100, disturb_v={"L3": 0.2e-3})
+    # the charge grows with the level from 0 V, and L3 sits at 0.9 V
+    assert a.loss_share(cell, rules, "L1", 0.45) == pytest.approx(0.5, rel=1e-6)
+    assert a.read_drop(cell, rules, "L2", 0.6) == pytest.approx(100 * 0.2e-3 * 0.6 / 0.9, rel=1e-6)
+    assert a.read_drop(cell, rules, "L3", 0.9) == pytest.approx(0.02, rel=1e-6)
+    given = a.Rules(0.3, 0.05, 0.02, 0.9, reads=100, disturb_v={"L1": 0.05e-3, "L3": 0.2e-3})
+    assert a.loss_share(cell, given, "L1", 0.45) == pytest.approx(0.25, rel=1e-6)
+    assert a.read_drop(cell, a.Rules(0.3, 0.05, 0.02, 0.9), "L3", 0.9) == 0.0
+    flat = a.load_cell(table(tmp_path / "flat.json"))
+    with pytest.raises(a.TableError, match="no channel charge"):
+        a.read_drop(flat, rules, "L1", 0.45)
+
+
+def test_the_worse_table_sets_the_hold_with_reads(tmp_path):
+    falling = a.load_cell(table(tmp_path / "falling.json"))
+    steady = a.load_cell(table(tmp_path / "steady.json", falling="none"))
+    rules = a.Rules(0.3, 0.05, 0.02, 1.0, reads=600, disturb_v={"L1": 0.05e-3, "L2": 0.05e-3, "L3": 0.05e-3})
+    for cells in ([falling, steady], [steady, falling]):
+        seconds, _ = a.allocate(cells, rules)
+        assert seconds == pytest.approx(0.15 / RATE, rel=0.01)
+
+
+def test_disturb_figures_parse():
+    assert a.parse_disturb(["0.15e-3"]) == {"L3": 0.15e-3}
+    assert a.parse_disturb(["L1=2e-5", "L3=1.5e-4"]) == {"L1": 2e-5, "L3": 1.5e-4}
+    for words in (["L1=2e-5"], ["L4=1e-4", "L3=1e-4"], ["L3=-1e-4"], ["L3=abc"], ["L3=1e-4", "L3=2e-4"]):
+        with pytest.raises(ValueError):
+            a.parse_disturb(words)
+
+
+def test_reads_need_a_loss_per_read(tmp_path):
+    with pytest.raises(SystemExit):
+        a.main(["t.json", "--capacitance", "t.json", "--floor", "0.3", "--read-margin", "0.05", "--hold-margin", "0.02",
+                "--coupling", "0.02", "--cell-segment", "3e-14", "--reference-line", "7e-15", "--switch-node", "2.5e-15",
+                "--reads", "600", "--output", str(tmp_path / "a.spice")])
+
+
+def test_the_disturb_post_reads_the_reserve(tmp_path):
+    cells = [a.load_cell(table(tmp_path / f"{vdd}.json", vdd=vdd, channel=4e-15)) for vdd in (1.08, 1.32)]
+    rules = a.Rules(0.4, 0.05, 0.02, 0.98, reads=600, disturb_v={"L3": 0.15e-3})
+    _, placed = a.allocate(cells, rules)
+    text = "\n".join(a.reserve_lines(cells, rules, placed)) + "\n"
+    reserve, share = disturb.allocation_reserve(text, 1.32)
+    expected = a.read_reserves(cells[1], rules, placed)
+    for level in a.DATA_LEVELS:
+        assert reserve[level] == pytest.approx(expected[level], abs=1e-5)
+    assert share["L2"] == pytest.approx(placed["L2"] / 0.98, abs=1e-4)
+

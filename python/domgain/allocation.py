@@ -18,6 +18,10 @@ and when written it must lie a margin m_read from both (the mismatch margin
 at the slow corner).  The allocation finds the longest T for which the four
 levels and three references fit between 0 and VDD with R01 no lower than the
 sensing floor, which places every level on its bound at that same T.
+
+With reads, each level also carries the read disturb of that many reads of
+its row within the hold: the node loses charge to the ST's channel at every
+read, so the level falls at rest by the reads times its loss per read.
 """
 
 import argparse
@@ -31,8 +35,10 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-WBL_STATES = ("high_wbl0", "high_wbl1")
-LEVELS = ("L0", "R01", "L1", "R12", "L2", "R23", "L3")
+WBL_STATES        = ("high_wbl0", "high_wbl1")
+LEVELS            = ("L0", "R01", "L1", "R12", "L2", "R23", "L3")
+DATA_LEVELS       = ("L1", "L2", "L3")
+READ_HOLD_SECONDS = 30e-6
 
 
 class TableError(Exception):
@@ -50,6 +56,7 @@ class Cell:
     current_a: dict
     c_hold_v: np.ndarray
     c_hold_f: np.ndarray
+    c_read_f: np.ndarray
     lift_read_v: np.ndarray
     lift_hold_v: np.ndarray
     check: dict
@@ -65,20 +72,33 @@ class Cell:
     def unlift(self, hold_v):
         return float(np.interp(hold_v, self.lift_hold_v, self.lift_read_v))
 
-    def after_hold(self, read_v, seconds, state):
-        """The read-state level after a hold of this length."""
-        if seconds <= 0:
-            return float(read_v)
-        solution = solve_ivp(lambda time, v: self.hold_rate(v, state), (0.0, seconds), [self.lift(read_v)],
-                             method="LSODA", rtol=1e-8, atol=1e-9)
-        if not solution.success:
-            raise TableError(f"the hold of {read_v:.3f} V could not be integrated ({solution.message})")
-        return self.unlift(float(solution.y[0, -1]))
+    def channel_charge(self, read_v):
+        """Charge that the node holds in the ST's channel in the read state, over the hold state."""
+        grid = np.linspace(0.0, read_v, 201)
+        excess = np.clip(np.interp(grid, self.c_hold_v, self.c_read_f) - np.interp(grid, self.c_hold_v, self.c_hold_f), 0.0, None)
+        return float(np.trapezoid(excess, grid))
 
-    def extreme(self, read_v, seconds, side):
-        """The lowest (side -1) or highest (side +1) level over both WBL states, the written level included."""
-        values = [read_v] + [self.after_hold(read_v, seconds, state) for state in WBL_STATES]
-        return max(values) if side > 0 else min(values)
+    def after_hold(self, read_v, seconds, state, drop_v=0.0):
+        """The read-state level after a hold of this length and a further fall of drop_v at rest."""
+        if seconds <= 0 and drop_v == 0:
+            return float(read_v)
+        hold_v = self.lift(read_v)
+        if seconds > 0:
+            solution = solve_ivp(lambda time, v: self.hold_rate(v, state), (0.0, seconds), [hold_v],
+                                 method="LSODA", rtol=1e-8, atol=1e-9)
+            if not solution.success:
+                raise TableError(f"the hold of {read_v:.3f} V could not be integrated ({solution.message})")
+            hold_v = float(solution.y[0, -1])
+        return self.unlift(hold_v - drop_v)
+
+    def extreme(self, read_v, seconds, side, drop_v=0.0):
+        """The lowest (side -1) or highest (side +1) level over both WBL states, the written level included.
+
+        Reads only lower a level, so drop_v counts on the low side alone.
+        """
+        if side > 0:
+            return max([read_v] + [self.after_hold(read_v, seconds, state) for state in WBL_STATES])
+        return min([self.after_hold(read_v, 0.0, None, drop_v)] + [self.after_hold(read_v, seconds, state, drop_v) for state in WBL_STATES])
 
 
 def load_cell(path):
@@ -95,6 +115,7 @@ def load_cell(path):
         capacitance = record["capacitance_f"]
         c_v = np.asarray(capacitance["sn_v"], float)
         c_hold = np.asarray(capacitance["rsl_high"], float)
+        c_read = np.asarray(capacitance["rsl_low"], float)
         hold = record["hold"]
         read_v = np.asarray(hold["high_wbl0"]["start_v"], float)
         lifted_v = np.asarray(hold["high_wbl0"]["lifted_v"], float)
@@ -103,16 +124,16 @@ def load_cell(path):
         seconds = float(record["hold_seconds"])
     except (KeyError, TypeError, ValueError) as error:
         raise TableError(f"{path} lacks a part of the leakage table ({error!r})") from None
-    arrays = [sn, c_v, c_hold, read_v, lifted_v, *current.values()]
+    arrays = [sn, c_v, c_hold, c_read, read_v, lifted_v, *current.values()]
     if any(array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)) for array in arrays):
         raise TableError(f"{path} holds an empty, short or non-finite column")
-    if len(sn) != len(current["high_wbl0"]) or len(sn) != len(current["high_wbl1"]) or len(c_v) != len(c_hold):
+    if len(sn) != len(current["high_wbl0"]) or len(sn) != len(current["high_wbl1"]) or len(c_v) != len(c_hold) or len(c_v) != len(c_read):
         raise TableError(f"{path} has columns of unequal length")
     if np.any(np.diff(sn) <= 0) or np.any(np.diff(c_v) <= 0) or np.any(np.diff(read_v) <= 0) or np.any(np.diff(lifted_v) <= 0):
         raise TableError(f"{path} has a sweep or lift map that is not rising")
-    if np.any(c_hold <= 0):
+    if np.any(c_hold <= 0) or np.any(c_read <= 0):
         raise TableError(f"{path} has a capacitance that is not positive")
-    cell = Cell(vdd, sn, current, c_v, c_hold, read_v, lifted_v, {"seconds": seconds, **check})
+    cell = Cell(vdd, sn, current, c_v, c_hold, c_read, read_v, lifted_v, {"seconds": seconds, **check})
     return cell
 
 
@@ -133,17 +154,47 @@ def model_error_mv(cell):
 
 @dataclasses.dataclass
 class Rules:
+    """Margins, the top level, and the reads of one row carried within the hold.
+
+    disturb_v holds the loss per read at rest, in volts, of the levels given;
+    L3 must be among them whenever reads are carried.
+    """
+
     floor_v: float
     read_margin_v: float
     hold_margin_v: float
     top_fraction: float
+    reads: int = 0
+    disturb_v: dict = dataclasses.field(default_factory=dict)
 
 
-def _lowest_level(cells, rules, seconds, reference):
-    """The lowest written fraction that stays above this reference fraction."""
+def loss_share(cell, rules, level, read_v):
+    """Loss per read of a level at this read-state voltage, as a share of L3's at the same supply."""
+    if level in rules.disturb_v:
+        return rules.disturb_v[level] / rules.disturb_v["L3"]
+    # A level without its own figure takes L3's scaled by the ST's channel
+    # charge, through which its gate tunnels. Tunnelling falls far faster than
+    # the charge below L3, so this overstates the loss of L1 and L2.
+    top = cell.channel_charge(rules.top_fraction * cell.vdd)
+    if not top > 0:
+        raise TableError(f"the {cell.vdd:.2f} V table shows no channel charge at L3 to scale the loss per read by")
+    return cell.channel_charge(read_v) / top
+
+
+def read_drop(cell, rules, level, read_v):
+    """Fall at rest of a level from all the reads that the rules carry."""
+    if not rules.reads:
+        return 0.0
+    return rules.reads * rules.disturb_v["L3"] * loss_share(cell, rules, level, read_v)
+
+
+def _lowest_level(cells, rules, seconds, reference, level):
+    """The lowest written fraction of this level that stays above this reference fraction."""
 
     def short(fraction):
-        return max(reference * cell.vdd + rules.hold_margin_v - cell.extreme(fraction * cell.vdd, seconds, -1) for cell in cells)
+        return max(reference * cell.vdd + rules.hold_margin_v
+                   - cell.extreme(fraction * cell.vdd, seconds, -1, read_drop(cell, rules, level, fraction * cell.vdd))
+                   for cell in cells)
 
     least = reference + max(rules.read_margin_v / cell.vdd for cell in cells)
     if short(least) <= 0:
@@ -163,11 +214,11 @@ def pack(cells, rules, seconds):
     placed = {"L0": 0.0}
     placed["R01"] = max(max(rules.floor_v / cell.vdd for cell in cells), _reference_above(cells, rules, seconds, 0.0))
     for level, reference, above in (("L1", "R01", "R12"), ("L2", "R12", "R23")):
-        placed[level] = _lowest_level(cells, rules, seconds, placed[reference])
+        placed[level] = _lowest_level(cells, rules, seconds, placed[reference], level)
         if not math.isfinite(placed[level]):
             return None
         placed[above] = _reference_above(cells, rules, seconds, placed[level])
-    if _lowest_level(cells, rules, seconds, placed["R23"]) > rules.top_fraction:
+    if _lowest_level(cells, rules, seconds, placed["R23"], "L3") > rules.top_fraction:
         return None
     placed["L3"] = rules.top_fraction
     return placed
@@ -203,8 +254,10 @@ def retention(cells, rules, placed, longest=1.0):
         for cell in cells:
             volts = {name: placed[name] * cell.vdd for name in LEVELS}
             for level, below, above in (("L0", None, "R01"), ("L1", "R01", "R12"), ("L2", "R12", "R23"), ("L3", "R23", None)):
-                if below and cell.extreme(volts[level], seconds, -1) < volts[below] + rules.hold_margin_v:
-                    return False
+                if below:
+                    drop = read_drop(cell, rules, level, volts[level])
+                    if cell.extreme(volts[level], seconds, -1, drop) < volts[below] + rules.hold_margin_v:
+                        return False
                 if above and cell.extreme(volts[level], seconds, 1) > volts[above] - rules.hold_margin_v:
                     return False
         return True
@@ -218,6 +271,19 @@ def retention(cells, rules, placed, longest=1.0):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if fits(math.exp(middle)) else (low, middle)
     return math.exp(low)
+
+
+def read_reserves(cell, rules, placed, seconds=READ_HOLD_SECONDS):
+    """{level: fall at rest that the level can still take from reads after this hold}.
+
+    The bound is the reference below plus the hold margin, both in the read
+    state, so each is lifted to the node's voltage at rest.
+    """
+    reserves = {}
+    for level, below in zip(DATA_LEVELS, ("R01", "R12", "R23")):
+        lowest = cell.extreme(placed[level] * cell.vdd, seconds, -1)
+        reserves[level] = cell.lift(lowest) - cell.lift(placed[below] * cell.vdd + rules.hold_margin_v)
+    return reserves
 
 
 # ----------------------------------------------------------------------------
@@ -360,7 +426,28 @@ def load_written(path):
     return {"sizes": sizes, "levels": levels}
 
 
-def include_text(sizes, placed, seconds, uniform_seconds, sources):
+def disturb_text(rules):
+    if not rules.reads:
+        return "none"
+    given = ", ".join(f"{name} {1e3 * rules.disturb_v[name]:.4f} mV" for name in DATA_LEVELS if name in rules.disturb_v)
+    return f"{rules.reads} reads of one row, {given} a read at rest"
+
+
+def reserve_lines(cells, rules, placed):
+    """Comment lines of each level's read reserve after the hold and its share of L3's loss per read."""
+    lines = [f"* Read disturb carried within the hold: {disturb_text(rules)}",
+             f"* Reserve for reads after a {READ_HOLD_SECONDS * 1e6:.0f} us hold, volts at rest, and each",
+             "* level's loss per read as a share of L3's:"]
+    for cell in cells:
+        for level, volts in read_reserves(cell, rules, placed).items():
+            lines.append(f"*   {f'reserve_{cell.vdd:.2f}v_{level.lower()}_v':<22s}= {volts:.5f}")
+        for level in DATA_LEVELS[:2]:
+            share = loss_share(cell, rules, level, placed[level] * cell.vdd)
+            lines.append(f"*   {f'share_{cell.vdd:.2f}v_{level.lower()}':<22s}= {share:.5f}")
+    return lines
+
+
+def include_text(sizes, placed, seconds, uniform_seconds, sources, reserves):
     lines = [
         "* " + "=" * 76,
         "* allocation.spice   drawn MIM sizes of the level allocation",
@@ -372,13 +459,32 @@ def include_text(sizes, placed, seconds, uniform_seconds, sources):
         "*",
         "* Target levels as fractions of VDD, read state, after the WWL fall:",
         "*   " + "  ".join(f"{name} {placed[name]:.4f}" for name in LEVELS),
-        f"* Longest hold with every level inside its bounds: {seconds * 1e6:.1f} us",
+        f"* Longest hold with every level inside its bounds, reads below included: {seconds * 1e6:.1f} us",
         f"* (uniform spacing from the floor: {uniform_seconds * 1e6:.1f} us)",
+        "*",
+        *reserves,
         "",
     ]
     for key, side in sizes.items():
         lines.append(f".param {key + '_side':<14s} = {side:.3f}u")
     return "\n".join(lines) + "\n"
+
+
+def parse_disturb(words):
+    """{level: volts per read} from one figure for L3 or from NAME=VALUE pairs that include L3."""
+    if len(words) == 1 and "=" not in words[0]:
+        words = [f"L3={words[0]}"]
+    found = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        if name not in DATA_LEVELS or name in found:
+            raise ValueError(f"'{word}' names no level of {', '.join(DATA_LEVELS)} or names one twice")
+        found[name] = float(value)
+        if not found[name] > 0:
+            raise ValueError(f"'{word}' is not a loss above zero")
+    if "L3" not in found:
+        raise ValueError("the loss per read of L3 must be given")
+    return found
 
 
 def main(argv=None):
@@ -393,12 +499,26 @@ def main(argv=None):
     parser.add_argument("--reference-line", type=float, required=True, help="fixed capacitance of a reference line, farads")
     parser.add_argument("--switch-node", type=float, required=True, help="switch junctions on each segment or divider node, farads")
     parser.add_argument("--written", help="levels written at tt by the write_levels bench, with the sizes used")
+    parser.add_argument("--reads", type=int, help="reads of one row carried within the hold")
+    parser.add_argument("--disturb-per-read", nargs="+", metavar="VOLTS",
+                        help="loss per read at rest of L3, or NAME=VOLTS of L3 and any of L1 and L2")
     parser.add_argument("--output", required=True, help="generated SPICE include")
     args = parser.parse_args(argv)
+    if (args.reads is None) != (args.disturb_per_read is None):
+        parser.error("--reads and --disturb-per-read go together")
+    disturb = {}
+    if args.reads is not None:
+        if args.reads < 0:
+            parser.error("--reads cannot be negative")
+        try:
+            disturb = parse_disturb(args.disturb_per_read)
+        except ValueError as error:
+            parser.error(f"--disturb-per-read: {error}")
     try:
         cells = [load_cell(path) for path in args.tables]
         typical = load_cell(args.capacitance)
-        rules = Rules(args.floor, args.read_margin, args.hold_margin, 1.0 - args.coupling / min(cell.vdd for cell in cells))
+        rules = Rules(args.floor, args.read_margin, args.hold_margin, 1.0 - args.coupling / min(cell.vdd for cell in cells),
+                      args.reads or 0, disturb)
         seconds, placed = allocate(cells, rules)
         floor_fraction = max(args.floor / cell.vdd for cell in cells)
         baseline = uniform(rules, floor_fraction)
@@ -412,10 +532,12 @@ def main(argv=None):
             extra = calibrate(record["sizes"], record["levels"], typical.vdd, c_v, c_f, parasitics)
         sizes, written = capacitors(placed, typical.vdd, c_v, c_f, parasitics, args.coupling, extra)
         drawn = achieved(sizes, typical.vdd, c_v, c_f, parasitics, extra)
+        reserves = {cell.vdd: read_reserves(cell, rules, placed) for cell in cells}
+        lines = reserve_lines(cells, rules, placed)
     except TableError as error:
         sys.exit(f"allocation: {error}")
     sources = [Path(path).name for path in [*args.tables, args.capacitance, *([args.written] if args.written else [])]]
-    Path(args.output).write_text(include_text(sizes, placed, seconds, baseline_seconds, sources))
+    Path(args.output).write_text(include_text(sizes, placed, seconds, baseline_seconds, sources, lines))
     for cell in cells:
         print(f"model_error_{cell.vdd:.2f}v_mv = {model_error_mv(cell):.4g}")
     print(f"retention_us = {seconds * 1e6:.6g}")
@@ -426,6 +548,9 @@ def main(argv=None):
         print(f"{name.lower()}_drawn_error_mv = {1e3 * (volts - written[name]):.4g}")
     for name, value in extra.items():
         print(f"{name.lower()}_extra_ff = {value * 1e15:.4g}")
+    for vdd, found in reserves.items():
+        for level, volts in found.items():
+            print(f"read_reserve_{vdd:.2f}v_{level.lower()}_v = {volts:.5g}")
 
 
 if __name__ == "__main__":
