@@ -100,8 +100,9 @@ allocation: venv
 # Records the levels that the present sizes write at tt; the next make
 # allocation trims each size by it.
 calibrate: venv logic cosim
-	signoff sim signoff/domgain.toml levels --corner tt --samples 0 --at vdd=1.2
-	$(PYTHON) -m domgain.written build/signoff/domgain.sim.levels/spec/levels/tt_vdd_1.2 cells/allocation.spice $(DATA)/written_tt.json
+	signoff sim signoff/domgain.toml pattern --corner tt
+	$(PYTHON) -m domgain.written build/signoff/domgain.sim.pattern/spec/pattern/tt/command.log \
+	    cells/allocation.spice $(DATA)/written_tt.json
 
 # The pattern plot is taken from the typical pattern run of the last make
 # test (signoff run).

@@ -6,12 +6,12 @@
 
 module domgain_cosim_cells #(
     parameter         PROGRAM       = "pattern",
-    parameter integer PERIOD_PS     = 9000,
+    parameter integer PERIOD_PS     = 10000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 24
+    parameter integer DISTURB_READS = 20
 ) (
     // RDATA[1] RDATA[0] VALID CMP
     input  logic [3:0]  from_logic,

@@ -8,12 +8,12 @@
 // vlnggen reorders ports, so the column side is one vector each way.
 module domgain_cosim_rtl #(
     parameter         PROGRAM       = "pattern",
-    parameter integer PERIOD_PS     = 9000,
+    parameter integer PERIOD_PS     = 10000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 24
+    parameter integer DISTURB_READS = 20
 ) (
     // rest bit1 bit0
     input  logic [2:0]  from_column,

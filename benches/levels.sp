@@ -6,7 +6,7 @@
 
 * The other fifteen columns hold L3, the worst case for the RSL drop, in the
 * first pass of reads and L0 in the second.
-vlevel  level  0  pwl(0 0 10n {vdd} 138n {vdd} 142n 0)
+vlevel  level  0  pwl(0 0 10n {vdd} 155n {vdd} 159n 0)
 
 * delay at or above the largest time step, or the Icarus bridge reverses time
 .model sequencer d_cosim simulation="ivlng" delay=100p
@@ -15,29 +15,18 @@ vlevel  level  0  pwl(0 0 10n {vdd} 138n {vdd} 142n 0)
 .include $ROOT/benches/column_rtl.sp
 
 .control
-save xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
-save xcol.sel0_b xcol.sel1_b xcol.sel2_b xcol.sel3_b xcol.sel4_b xcol.sel5_b xcol.sel6_b xcol.sel7_b
-save xcol.sel8_b xcol.sel9_b xcol.sel10_b xcol.sel11_b xcol.sel12_b xcol.sel13_b xcol.sel14_b xcol.sel15_b
-save xcol.refsel0_b xcol.refsel1_b xcol.refsel2_b
-save xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
-save xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
-save xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-save xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn
-save xcol.xlevel.pch_on xcol.xlevel.share_on xcol.xref.pch_on xcol.xref.share_on
-save level rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15
-save xcol.rbl xcol.rblr xcol.out xcol.outb xcol.wbl sa_out xcol.wwl0 xcol.rwl0 xcol.rsl0 vvdd#branch vvhv#branch
-tran 100p 215n
+save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
++ xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
++ xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn
++ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn level rsl0 rsl5 rsl10 rsl15
+tran 100p 255n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column.dat sa_out xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
-+ xcol.sel0_b xcol.sel1_b xcol.sel2_b xcol.sel3_b xcol.sel4_b xcol.sel5_b xcol.sel6_b xcol.sel7_b
-+ xcol.sel8_b xcol.sel9_b xcol.sel10_b xcol.sel11_b xcol.sel12_b xcol.sel13_b xcol.sel14_b xcol.sel15_b
-+ xcol.refsel0_b xcol.refsel1_b xcol.refsel2_b
-+ xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
-+ xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
-+ xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn
-+ xcol.xlevel.pch_on xcol.xlevel.share_on xcol.xref.pch_on xcol.xref.share_on
-+ level rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15
+wrdata column.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
++ xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
++ xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn
++ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn level rsl0 rsl5 rsl10 rsl15
 .endc

@@ -4,39 +4,38 @@
 * retention.sp   holds with WBL at VSS and at VDD, then reads
 * ============================================================================
 
-* The logic runs as cells from recorded tester inputs, because the Icarus
-* bridge needs its delay above the largest time step, and a hold needs long
-* steps. CLK is stopped and REQ held low in the holds, so the step is bounded
-* by the fourth argument of tran and not by the printing step.
+* Run by python/domgain/parts.py, one part for each held WBL; PART_STIMULUS
+* holds the part's recorded tester inputs. The logic runs as cells, because
+* the Icarus bridge needs its delay above the largest time step, and a hold
+* needs long steps. CLK is stopped and REQ held low in the holds, so the step
+* is bounded by the fourth argument of tran and not by the printing step.
 vlevel  level  0  pwl(0 0 10n {vdd})
 
 .include $ROOT/benches/column_cells.sp
-.include $ROOT/build/stimulus/retention.sp
+.include PART_STIMULUS
+
+* WBL at VDD in a hold: the column leaves WBL floating at rest, so a bench
+* switch holds it while wbl_hold is high
+xhold_n   hold_n  wbl_hold_a  vdd  0  sg13g2_inv_1
+xhold     wbl     hold_n      vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 
 .control
-save xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
-save xcol.sel0_b xcol.sel1_b xcol.sel2_b xcol.sel3_b xcol.sel4_b xcol.sel5_b xcol.sel6_b xcol.sel7_b
-save xcol.sel8_b xcol.sel9_b xcol.sel10_b xcol.sel11_b xcol.sel12_b xcol.sel13_b xcol.sel14_b xcol.sel15_b
-save xcol.refsel0_b xcol.refsel1_b xcol.refsel2_b
-save xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
-save xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
-save xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-save xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn
-save xcol.xlevel.pch_on xcol.xlevel.share_on xcol.xref.pch_on xcol.xref.share_on
-save clk valid rdata1 rdata0
-save xcol.rbl xcol.rblr xcol.out xcol.outb xcol.wbl sa_out xcol.wwl0 xcol.rwl0 xcol.rsl0 vvdd#branch vvhv#branch
-tran 20n 120.6u 0 20n
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata column.dat sa_out xcol.wwl_en_b xcol.wwlr_en_b xcol.rwl_en_b xcol.t1_b xcol.t2_b xcol.t3_b
-+ xcol.sel0_b xcol.sel1_b xcol.sel2_b xcol.sel3_b xcol.sel4_b xcol.sel5_b xcol.sel6_b xcol.sel7_b
-+ xcol.sel8_b xcol.sel9_b xcol.sel10_b xcol.sel11_b xcol.sel12_b xcol.sel13_b xcol.sel14_b xcol.sel15_b
-+ xcol.refsel0_b xcol.refsel1_b xcol.refsel2_b
+save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ t1 t2 t3 clk valid rdata1 rdata0 bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r
++ xcol.out xcol.outb xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
 + xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
 + xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
 + xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn
-+ xcol.xlevel.pch_on xcol.xlevel.share_on xcol.xref.pch_on xcol.xref.share_on
-+ clk valid rdata1 rdata0
++ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn wbl
+tran 20n 60.4u 0 20n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata column.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ t1 t2 t3 clk valid rdata1 rdata0 bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r
++ xcol.out xcol.outb xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
++ xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
++ xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
++ xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
++ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn wbl
 .endc

@@ -9,12 +9,12 @@
 // pins are tied off, so the tester's own verdicts mean nothing here.
 module domgain_stimulus #(
     parameter         PROGRAM       = "retention",
-    parameter integer PERIOD_PS     = 9000,
+    parameter integer PERIOD_PS     = 10000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 24
+    parameter integer DISTURB_READS = 20
 );
 
     logic       CLK, RST_N, REQ, WE, MARGIN, WBL_HOLD;

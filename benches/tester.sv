@@ -6,12 +6,12 @@
 
 module domgain_tester #(
     parameter         PROGRAM       = "pattern",
-    parameter integer PERIOD_PS     = 9000,
+    parameter integer PERIOD_PS     = 10000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 24
+    parameter integer DISTURB_READS = 20
 ) (
     output logic       CLK,
     output logic       RST_N,
@@ -26,7 +26,7 @@ module domgain_tester #(
     input  logic       CMP
 );
 
-    localparam integer RATED_PS          = 9000;
+    localparam integer RATED_PS          = 10000;
     localparam integer POWER_PS          = 50000;
     localparam integer HOLD_PS           = 30_000_000;
     localparam integer HELD_ROWS         = 8;

@@ -4,6 +4,7 @@
 
 .include gc_cell.spice
 .include dummy_cell.spice
+.include ref_cell.spice
 .include wwl_driver.spice
 .include rwl_driver.spice
 .include rsl_driver.spice
@@ -208,17 +209,17 @@ xw_sel15 sel15  vss  cparasitic  c=5f
 xwwlr    vdd_wwl  vdd_wwl  wwlr  vdd_wwl  vhv_ref  vss  wwl_driver
 xw_wwlr  wwlr  vss  cparasitic  c=48f
 xrwlr0   vdd_rwl  ref_en0  rwlr0  vdd_rwl  vss  rwl_driver
-xref0    wwlr  wblr0  rwlr0  vss  rblr  vss  gc_cell
+xref0    wwlr  wblr0  rwlr0  vss  rblr  vss  ref_cell
 xdumr0   rwlr0  rbl  pch_b  vss  dummy_cell
 xw_rwlr0 rwlr0  vss  cparasitic  c=16f
 xw_wblr0 wblr0  vss  cparasitic  c=3f
 xrwlr1   vdd_rwl  ref_en1  rwlr1  vdd_rwl  vss  rwl_driver
-xref1    wwlr  wblr1  rwlr1  vss  rblr  vss  gc_cell
+xref1    wwlr  wblr1  rwlr1  vss  rblr  vss  ref_cell
 xdumr1   rwlr1  rbl  pch_b  vss  dummy_cell
 xw_rwlr1 rwlr1  vss  cparasitic  c=16f
 xw_wblr1 wblr1  vss  cparasitic  c=3f
 xrwlr2   vdd_rwl  ref_en2  rwlr2  vdd_rwl  vss  rwl_driver
-xref2    wwlr  wblr2  rwlr2  vss  rblr  vss  gc_cell
+xref2    wwlr  wblr2  rwlr2  vss  rblr  vss  ref_cell
 xdumr2   rwlr2  rbl  pch_b  vss  dummy_cell
 xw_rwlr2 rwlr2  vss  cparasitic  c=16f
 xw_wblr2 wblr2  vss  cparasitic  c=3f

@@ -65,6 +65,17 @@ def test_drawn_sizes_give_their_targets_back():
     for name, volts in drawn.items():
         assert volts == pytest.approx(written[name], abs=2e-3)
     assert written["L1"] == pytest.approx(0.57 * 1.2 + 0.02)
+    assert written["R23"] == pytest.approx(0.81 * 1.2)
+
+
+def test_every_reference_rises_with_its_divider():
+    parasitics = a.Parasitics(30e-15, 7e-15, 2.5e-15)
+    c_v, c_f = np.array([0.0, 0.4, 1.6]), np.array([33e-15, 37e-15, 37e-15])
+    sizes = {"seg_a": 11.0, "seg_b": 6.0, "ref01": 4.7, "ref12": 7.0, "ref23": 11.0}
+    small = a.achieved(sizes, 1.2, c_v, c_f, parasitics)
+    large = a.achieved(sizes | {"ref23": 12.0}, 1.2, c_v, c_f, parasitics)
+    assert large["R23"] > small["R23"] + 5e-3
+    assert 0.9 < small["R23"] < 1.1
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):

@@ -325,20 +325,21 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
     """MIM sizes of the level segments and the reference dividers.
 
     A written level is the charge share of the precharged capacitors with the
-    node; the written voltage is the target plus the WWL-fall coupling, which
-    the references see too.  Segment A alone gives L1 and A with B gives L2.
-    R01 and R12 share a divider capacitor precharged to VDD into their lines
-    at 0 V, because the write transistor erases a node to 0 V fast at every
-    corner; R23 shares its line precharged to VDD into a divider capacitor at
-    0 V, which takes the least capacitance for a level that high.  'extra' adds a calibrated capacitance to the side of each share
-    that starts at 0 V.
+    node; a data level is written above its target by the WWL-fall coupling.
+    The references' word line is held high, so they see no coupling.  Segment
+    A alone gives L1 and A with B gives L2.  Every reference shares a divider
+    precharged to VDD into its erased line, which includes its cell's node,
+    because the write transistor erases a node fast at every corner but has
+    too little overdrive at ss to lift it to VDD.  'extra' adds a calibrated
+    capacitance to the side of each share that starts at 0 V.
     """
 
     def charge(volts):
         return node_charge(capacitance_v, capacitance_f, volts)
 
     extra = {name: 0.0 for name in SHARED} | (extra or {})
-    written = {name: min(placed[name] * vdd + coupling_v, vdd) for name in LEVELS}
+    written = {name: min(placed[name] * vdd + (0.0 if name.startswith("R") else coupling_v), vdd)
+               for name in LEVELS}
     total_fixed = parasitics.cell_segment_f
 
     # L1 is A shared into B, the segment and the node; L2 is A and B shared
@@ -354,15 +355,11 @@ def capacitors(placed, vdd, capacitance_v, capacitance_f, parasitics, coupling_v
     sizes = {"seg_a": mim_side(a, parasitics), "seg_b": mim_side(b, parasitics)}
 
     line = parasitics.reference_line_f
-    for name, key in (("R01", "ref01"), ("R12", "ref12")):
+    for name, key in (("R01", "ref01"), ("R12", "ref12"), ("R23", "ref23")):
         volts = written[name]
         # divider at vdd, line and node at 0 V
         divider = ((line + extra[name]) * volts + charge(volts)) / (vdd - volts) - parasitics.switch_node_f
         sizes[key] = mim_side(divider, parasitics)
-    volts = written["R23"]
-    # line and node precharged to vdd, divider at 0 V
-    divider = (line * (vdd - volts) + charge(vdd) - charge(volts)) / volts - parasitics.switch_node_f - extra["R23"]
-    sizes["ref23"] = mim_side(divider, parasitics)
     return sizes, written
 
 
@@ -387,7 +384,7 @@ def achieved(sizes, vdd, capacitance_v, capacitance_f, parasitics, extra=None):
         "L2": share(a + b, fixed + extra["L2"], 0.0),
         "R01": share(mim_value(sizes["ref01"], parasitics) + node, line + extra["R01"], 0.0),
         "R12": share(mim_value(sizes["ref12"], parasitics) + node, line + extra["R12"], 0.0),
-        "R23": share(line, mim_value(sizes["ref23"], parasitics) + node + extra["R23"], vdd),
+        "R23": share(mim_value(sizes["ref23"], parasitics) + node, line + extra["R23"], 0.0),
     }
 
 
@@ -396,7 +393,7 @@ def calibrate(sizes, measured, vdd, capacitance_v, capacitance_f, parasitics):
     node = parasitics.switch_node_f
     low = {"L1": mim_value(sizes["seg_b"], parasitics) + node + parasitics.cell_segment_f, "L2": parasitics.cell_segment_f,
            "R01": parasitics.reference_line_f, "R12": parasitics.reference_line_f,
-           "R23": mim_value(sizes["ref23"], parasitics) + node}
+           "R23": parasitics.reference_line_f}
     found = {}
     for name in SHARED:
         def error(value, name=name):

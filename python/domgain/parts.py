@@ -30,7 +30,7 @@ BENCHES = {
         "deck": "benches/pattern.sp",
         # part 0 writes and reads 32 times, the others first rewrite the pass before
         "parts": [{"PART_MODEL": f"build/cosim/cosim_rtl_pattern_{part}.vvp",
-                   "PART_STOP": "380n" if part == 0 else "530n"} for part in range(4)],
+                   "PART_STOP": "410n" if part == 0 else "570n"} for part in range(4)],
         "holds": False,
     },
     "retention": {

@@ -78,13 +78,17 @@ def main(argv=None):
     parser.add_argument("--read-margin", type=float, required=True)
     parser.add_argument("--hold-margin", type=float, required=True)
     parser.add_argument("--coupling", type=float, required=True)
+    parser.add_argument("--reads", type=int, default=0)
+    parser.add_argument("--disturb-per-read", nargs="+", metavar="VOLTS")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     folder = Path(args.output)
     folder.mkdir(parents=True, exist_ok=True)
     leakage_plot(args.leakage, folder / "leakage.png")
     vdd = min(allocation.load_cell(path).vdd for path in args.allocation)
-    rules = allocation.Rules(args.floor, args.read_margin, args.hold_margin, 1.0 - args.coupling / vdd)
+    disturb = allocation.parse_disturb(args.disturb_per_read) if args.disturb_per_read else {}
+    rules = allocation.Rules(args.floor, args.read_margin, args.hold_margin, 1.0 - args.coupling / vdd,
+                             args.reads, disturb)
     allocation_plot(args.allocation, rules, folder / "allocation.png")
     pattern_plot(args.pattern_run, folder / "pattern.png")
 

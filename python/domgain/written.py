@@ -1,5 +1,5 @@
 # ============================================================================
-# written.py   written levels of a levels run, for the allocation
+# written.py   written levels of a pattern run, for the allocation
 # ============================================================================
 
 import argparse
@@ -35,15 +35,15 @@ def levels_of(post_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="record the levels written at tt with the sizes that wrote them")
-    parser.add_argument("run", help="run folder of the levels bench at tt")
+    parser.add_argument("log", help="log of the pattern bench at tt, with its written_*_v figures")
     parser.add_argument("include", help="the allocation include the run used")
     parser.add_argument("output")
     args = parser.parse_args(argv)
     try:
         record = {
-            "generated_by": "make calibrate (benches/levels.sp at tt through python/domgain/written.py)",
+            "generated_by": "make calibrate (the pattern bench at tt through python/domgain/written.py)",
             "sizes": sizes_of(Path(args.include).read_text()),
-            "levels": levels_of(Path(args.run, "post.log").read_text()),
+            "levels": levels_of(Path(args.log).read_text()),
         }
     except (OSError, WrittenError) as error:
         sys.exit(f"written: {error}")
