@@ -4,9 +4,9 @@
 
 * Included by the column benches after they define the d_cosim model
 * 'sequencer' and the source vlevel, which sets the node 'level' (the
-* stored level of the other fifteen columns).
+* stored level of the other fifteen columns), and include the column:
+* cells/column.spice, or the read-path column of benches/column_path.sp.
 
-.include $ROOT/cells/column.spice
 .include $ROOT/benches/other_columns.sp
 .include $ROOT/benches/supplies.sp
 

@@ -12,6 +12,7 @@ vlevel  level  0  0
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/cosim_rtl_disturb.vvp"]
 
+.include $ROOT/cells/column.spice
 .include $ROOT/benches/column_rtl.sp
 
 .control

@@ -4,14 +4,15 @@
 * levels.sp   one write and one read of every level
 * ============================================================================
 
-* The other fifteen columns hold L3, the worst case for the RSL drop, in the
-* first pass of reads and L0 in the second.
-vlevel  level  0  pwl(0 0 10n {vdd} 155n {vdd} 159n 0)
+* The other fifteen columns hold L3, the worst case for the RSL drop. The
+* read-path column keeps the run short enough for the mismatch samples.
+vlevel  level  0  pwl(0 0 10n {vdd})
 
 * delay at or above the largest time step, or the Icarus bridge reverses time
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/cosim_rtl_levels.vvp"]
 
+.include $ROOT/benches/column_path.sp
 .include $ROOT/benches/column_rtl.sp
 
 .control
@@ -20,7 +21,7 @@ save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 s
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
 + xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn
 + xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn level rsl0 rsl5 rsl10 rsl15
-tran 100p 255n
+tran 100p 165n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

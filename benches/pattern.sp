@@ -13,6 +13,7 @@ vlevel  level  0  pwl(0 0 10n {vdd})
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["PART_MODEL"]
 
+.include $ROOT/cells/column.spice
 .include $ROOT/benches/column_rtl.sp
 
 .control

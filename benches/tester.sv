@@ -30,7 +30,6 @@ module domgain_tester #(
     localparam integer POWER_PS          = 50000;
     localparam integer HOLD_PS           = 30_000_000;
     localparam integer HELD_ROWS         = 8;
-    localparam integer LEVEL_SWAP_CYCLES = 5;
 
     integer period = PERIOD_PS;
     integer memory [16];
@@ -167,7 +166,7 @@ module domgain_tester #(
     // Programs
     // ------------------------------------------------------------------------
 
-    realtime written, start_ns, stop_ns, swap_ns, burst_l3_ns, burst_l1_ns;
+    realtime written, start_ns, stop_ns, burst_l3_ns, burst_l1_ns;
 
     initial begin
         CLK = 1'b0; RST_N = 1'b0; REQ = 1'b0; WE = 1'b0;
@@ -218,14 +217,9 @@ module domgain_tester #(
             $display("errors_60us = %0d", errors_60us);
 
         end else if (PROGRAM == "levels") begin
-            // the bench swaps the other columns' level in the idle stretch
             for (integer level = 0; level < 4; level++) write(5 * level, level);
             for (integer level = 0; level < 4; level++) read(5 * level);
-            swap_ns = ($realtime + (LEVEL_SWAP_CYCLES / 2) * period) / 1000.0;
-            idle(LEVEL_SWAP_CYCLES);
-            for (integer level = 0; level < 4; level++) read(5 * level);
             finish();
-            $display("swap_ns = %0.3f", swap_ns);
             $display("errors = %0d", errors);
 
         end else if (PROGRAM == "power") begin

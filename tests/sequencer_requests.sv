@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module sequencer_requests #(
-    parameter integer PERIOD_PS = 9000,
+    parameter integer PERIOD_PS = 10000,
     parameter integer ACCESS_PS = 7500,
     parameter integer HOLD_PS   = PERIOD_PS - PERIOD_PS / 2
 );

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests/tester_loop.sv", ROOT / "benches/tester.sv", ROOT / "rtl/sequencer.sv",
            ROOT / "rtl/sequencer_cells.sv", ROOT / "tests/timer_standin.sv"]
-PERIOD = 9000
+PERIOD = 10000
 ACCESS = 7500
 
 
@@ -68,10 +68,11 @@ def test_retention(tmp_path, high):
         assert "wbl_hold_lead_ps" not in figures
 
 
-def test_levels_swap_falls_between_the_passes(tmp_path):
+def test_levels_writes_then_reads_every_level(tmp_path):
     log, figures, served = run(tmp_path, "levels")
     assert figures["errors"] == 0, log
-    assert served[7][0] + ACCESS < figures["swap_ns"] * 1000 < served[8][0]
+    assert [entry[1:] for entry in served] == [(0, 5 * level, level) for level in range(4)] + \
+        [(1, 5 * level, -1) for level in range(4)]
 
 
 def test_power_window(tmp_path):
@@ -96,10 +97,10 @@ def test_cycle_programs_run_the_part_under_test_at_the_period(tmp_path, kind, te
 def test_disturb(tmp_path):
     log, figures, served = run(tmp_path, "disturb")
     assert figures["errors"] == 0, log
-    assert len(served) == 50
+    assert len(served) == 42
     assert figures["burst_l3_ns"] * 1000 == served[1][0]
-    assert figures["burst_l1_ns"] * 1000 == served[26][0]
-    assert served[25][1:] == (0, 5, 1)
+    assert figures["burst_l1_ns"] * 1000 == served[22][0]
+    assert served[21][1:] == (0, 5, 1)
 
 
 def test_sequences(tmp_path):
@@ -116,7 +117,7 @@ def test_sequences(tmp_path):
 def test_wrong_reads_are_printed(tmp_path):
     log, figures, _ = run(tmp_path, "pattern", WRONG_ROW=6)
     assert figures["errors"] == 4
-    assert "wrong read at 276500 ps: row 6, level 2 written, 11 read" in log
+    assert "wrong read at 305000 ps: row 6, level 2 written, 11 read" in log
     assert len(re.findall(r"^wrong read at \d+ ps: row 6, level \d written, \d\d read$", log, re.M)) == 4
 
 
