@@ -102,10 +102,12 @@ XON  q    q_n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
 
 * Start on the rising go edge only, so a long CLK-high half never restarts
 * an access that has already ended: the start latch is armed only while go
-* is low. The mode is latched while the timer rests, so a late change of
-* write_en or margin_en cannot start the other chain.
+* is low. It is disarmed by run_late, after run_n has fallen, because at ff
+* a disarm from run itself raced the run latch and dropped the access. The
+* mode is latched while the timer rests, so a late change of write_en or
+* margin_en cannot start the other chain.
 xgo_n     go       go_n                   vdd  vss  timer_inv
-xarmed    run      armed_b  armed         vdd  vss  timer_nor2
+xarmed    run_late armed_b  armed         vdd  vss  timer_nor2
 xarmed_b  armed    go_n     armed_b       vdd  vss  timer_nor2
 xset_n    go       armed    set_n         vdd  vss  timer_nand2
 xrun      set_n    run_n    run           vdd  vss  timer_nand2
@@ -125,14 +127,14 @@ xrun_late run_n    run_late               vdd  vss  timer_inv
 * lines of a compare rise while the bitlines are still precharged, so the
 * cell and its reference start the race from the same state even though the
 * row's word line stays up between the compares.
-* 0.25 ns  gap before the share
+* 0.35 ns  gap before the share
 * 0.6 ns   share settles; RSL falls
 * 0.4 ns   row and R12 word lines up into the precharge
 * 2.5 ns   compare 1
 * 0.3 ns   bitlines and latch precharged again
 * 0.7 ns   R23 or R01 word line up into the precharge
 * 2.5 ns   compare 2
-xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=8u    cside=1.2u
+xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=20u   cside=1.5u
 xr2  step1   lead1  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.8u
 xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=15u   cside=1.5u
 xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
@@ -144,13 +146,13 @@ xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 
 * write steps (delays at ss)
 * 2.0 ns  segments precharged, word line up, node erased
-* 0.2 ns  gap before the share
+* 0.3 ns  gap before the share
 * 1.5 ns  node settles to the shared level
 * 1.5 ns  word line falls with the share held
 * 0.2 ns  gap before the clear
 * 0.4 ns  write bitline cleared
 xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=130u  cside=2.8u
-xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=8u    cside=1.2u
+xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=20u   cside=1.5u
 xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
 xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
 xw5  wstep4  wstep5  run_late  vdd  vss  rise_delay  rlen=10u   cside=1.2u

@@ -9,21 +9,14 @@
 XCLR  wbl  clear  vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 
 * ----------------------------------------------------------------------------
-* Non-overlap of precharge and share
+* Precharge and share gates
 * ----------------------------------------------------------------------------
 
-* Each enable waits for the other one's delayed copy to fall, so the
-* precharge and share switches are never on together even when the
-* sequencer moves both on one edge.
-xpch_n     pch_n     pch        vdd  vss  sg13g2_inv_1
-xshare_n   share_n   share      vdd  vss  sg13g2_inv_1
-xpch_on    pch_on    pch_n      share_late  vdd  vss  sg13g2_nor2_1
-xshare_on  share_on  share_n    pch_late    vdd  vss  sg13g2_nor2_1
-xpch_dly   pch_late  pch_on     vdd  vss  sg13g2_dlygate4sd1_1
-xshare_dly share_late share_on  vdd  vss  sg13g2_dlygate4sd1_1
-
-xpch_off   pch_off   pch_on     vdd  vss  sg13g2_inv_1
-xshr_p     share_p   share_on   vdd  vss  sg13g2_inv_2
+* The access timer keeps pch and share apart by its own gap, so the gates
+* only buffer them.
+xpch_off   pch_off   pch        vdd  vss  sg13g2_inv_1
+xpch_on    pch_on    pch_off    vdd  vss  sg13g2_inv_1
+xshr_p     share_p   share      vdd  vss  sg13g2_inv_2
 xshr_n     share_g   share_p    vdd  vss  sg13g2_inv_2
 
 * ----------------------------------------------------------------------------

@@ -7,24 +7,19 @@
 .subckt ref_gen pch share force force_n vref_force wblr0 wblr1 wblr2 vdd vss
 
 * ----------------------------------------------------------------------------
-* Non-overlap of precharge and share
+* Precharge and share gates
 * ----------------------------------------------------------------------------
 
-xpch_n     pch_n      pch        vdd  vss  sg13g2_inv_1
-xshare_n   share_n    share      vdd  vss  sg13g2_inv_1
-xpch_on    pch_on     pch_n      share_late  vdd  vss  sg13g2_nor2_1
-xshare_on  share_on   share_n    pch_late    vdd  vss  sg13g2_nor2_1
-xpch_dly   pch_late   pch_on     vdd  vss  sg13g2_dlygate4sd1_1
-xshare_dly share_late share_on   vdd  vss  sg13g2_dlygate4sd1_1
-
-xpch_g     pch_g      pch_off    vdd  vss  sg13g2_inv_2
-xpch_off   pch_off    pch_on     vdd  vss  sg13g2_inv_2
-xshr_p     share_p    share_on   vdd  vss  sg13g2_inv_2
+* The access timer keeps pch and share apart by its own gap, so the gates
+* only buffer them; a local non-overlap delay would eat the share step.
+xpch_off   pch_off    pch        vdd  vss  sg13g2_inv_1
+xpch_g     pch_g      pch_off    vdd  vss  sg13g2_inv_1
+xshr_p     share_p    share      vdd  vss  sg13g2_inv_2
 xshr_n     share_g    share_p    vdd  vss  sg13g2_inv_2
 
 * the middle line is left to the force switch in margin mode
 xmid_pch   mid_low    pch_off    force    vdd  vss  sg13g2_nor2_1
-xmid_shr   mid_share_n share_on  force_n  vdd  vss  sg13g2_nand2_1
+xmid_shr   mid_share_n share_g   force_n  vdd  vss  sg13g2_nand2_1
 xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
@@ -32,9 +27,7 @@ xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 
 * The share gates are 4 um: near mid-rail at ss and 1.08 V both halves of a
-* transmission gate are close to threshold, and the share has one phase.
-* The lines start at VSS, because the write transistor erases the node to
-* VSS within phase 0 at ss but takes longer than the phase to pass VDD.
+* transmission gate are close to threshold, and the share step is short.
 
 XP0   div0   pch_off  vdd    vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 XN0   wblr0  pch_g    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
