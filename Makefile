@@ -88,8 +88,11 @@ leakage: venv
 	cp build/signoff/domgain.sim.leakage/spec/leakage/tt/leakage.json $(DATA)/leakage_tt_1v20.json
 
 # Sensing floor from the cell_read bench at ss; margins from the read-chain
-# budget; coupling and parasitics from the levels written at tt.
-RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.021 --reads 600 --disturb-per-read 0.15e-3
+# budget; parasitics from the column. The levels are placed as the sense
+# amplifier sees them, and make calibrate records them at the first compare
+# of a read, so no separate word-line coupling is added. The loss per read
+# is the disturb budget, above the loss that the disturb bench measures.
+RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.0 --reads 600 --disturb-per-read 0.15e-3
 
 allocation: venv
 	$(PYTHON) -m domgain.allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json \

@@ -16,10 +16,10 @@ vlevel  level  0  0
 .include $ROOT/benches/column_rtl.sp
 
 .control
-save clk rest sel5 t1 t2 t3 rsl5 xcol.wwl_en xcol.rsl_w xcol.rsl_r xcol.xcell5.sn
+save clk rest sel5 t1 t2 t3 rsl5 xcol.wwl_en xcol.rsl_en xcol.rsl_r xcol.xcell5.sn
 tran 100p 505n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column.dat clk rest sel5 t1 t2 t3 rsl5 xcol.wwl_en xcol.rsl_w xcol.rsl_r xcol.xcell5.sn
+wrdata column.dat clk rest sel5 t1 t2 t3 rsl5 xcol.wwl_en xcol.rsl_en xcol.rsl_r xcol.xcell5.sn
 .endc

@@ -38,11 +38,13 @@ module domgain_tester #(
     // Clock and accesses
     // ------------------------------------------------------------------------
     //
-    // The program thread rests just after a falling CLK edge. An access sets
-    // its inputs there, half a period before the rising edge that starts it,
-    // and the next access or idle cycle changes them at the falling edge half
-    // a period after it. The result of a read is registered at the following
-    // rising edge.
+    // The program thread rests half a period before a rising CLK edge. An
+    // access sets its inputs there, and the next access or idle cycle
+    // changes them half a period after the edge. The result of a read is
+    // registered at the following rising edge. CLK is high for 30 % of the
+    // period: at ff an access ends about 4.8 ns after its edge, and with the
+    // falling edge at 5 ns the Icarus bridge dropped CLK events that fell
+    // within a few hundred ps of the column's rest edge.
 
     integer edges = 0;
 
@@ -50,8 +52,9 @@ module domgain_tester #(
         #(period / 2);
         edges++;
         CLK = 1'b1;
-        #(period - period / 2);
+        #(period * 3 / 10);
         CLK = 1'b0;
+        #(period - period / 2 - period * 3 / 10);
     endtask
 
     task automatic idle(input integer cycles);

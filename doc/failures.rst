@@ -224,3 +224,50 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    this machine does with every core busy. The time-outs are now about three
    times the longest loaded run here (90 minutes for pattern and retention,
    120 for the cycle search, whose ten runs go two at a time).
+
+7 One-period column and access timer
+====================================
+
+7.1 Timer latch lost its state at ss
+   The timer's first result and mode latches held their state with a weak
+   keeper, which the data input overpowered at ss while the latch was meant
+   to be closed. They are now clocked latches whose keeper is cut while they
+   are open.
+
+7.2 Held row word line biased the second compare
+   With the row's RWL held across both compares, the cell's branch kept its
+   current through the second precharge while the new reference's word line
+   rose cold, and the latch kept a memory of the first decision. Both word
+   lines of a compare now rise into the precharge, and the latch's inner
+   nodes are equalised in every precharge.
+
+7.3 Writes lost at the end of the write
+   The first one-period pattern read every level as 00 (48 wrong reads of 64
+   at tt). The old word-line driver hung about 15 fF of strobe gate on
+   wwl_en in every row, so the strobe and then the shifter fell about 1 ns
+   late, and WBL was cleared with the word line still at VHV. The driver
+   was rebuilt with minimum gate inputs and a two-stage output after a
+   contention-limited shifter (1.4 ns strobe to 90 % of VHV at ss, 166 fC
+   from VHV a pulse at ss against 558 fC before), and the step that holds
+   the share after the word line falls is now 1.5 ns at ss.
+
+7.4 Reference still settling at the first compare
+   With the reference word line held high, a reference is shared into an
+   erased line through its write transistor. R12 was still rising when the
+   first compare started: one wrong read at tt, and 5 mV of margin for L1
+   against R12 at ss. The data cell's 0.4 um write transistor and the
+   generators' own non-overlap delay cells (0.5 ns at ss) were the cause.
+   The reference rows now use ref_cell, whose write transistor is 2 um wide
+   with the read devices and CS of the data cell, and the generators only
+   buffer the timer's strobes, whose own gap keeps precharge and share apart.
+
+7.5 Accesses dropped at ff
+   At ff, 85 C the timer's start latch was disarmed by run in the same gate
+   delay as run_n fell, so some go edges set run for a few tens of ps only
+   and the access never ran (11 wrong reads at ff). The latch is now disarmed
+   by run_late, after run_n holds it.
+
+7.6 Read longer than the design cycle at ss
+   The read runs 8.6 ns from go to rest at ss, and about 1 ns more from the
+   CLK edge through the sequencer, so a 9 ns period skipped every second read
+   at ss. The rated period is 10 ns; the specification's limit is 12 ns.

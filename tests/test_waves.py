@@ -186,14 +186,15 @@ def test_rsl_rise_is_the_peak_inside_the_compare():
     assert rises == [(2, 1, True, pytest.approx(0.05))]
 
 
-def test_written_levels_are_taken_before_the_word_line_falls():
+def test_levels_are_taken_at_the_first_compare_of_a_read():
     waves = column_waves(2, 0.8, 1, 0.72)
     names = w.column_names()
     time = waves["time"]
-    # the node settles at 0.83 V in the share and is pulled down by the WWL fall at 10 ns
-    waves[names["cell"][3]] = np.where(time < 10e-9, 0.83, 0.80)
+    # the node is written at 0.83 V, falls with the WWL at 10 ns and rises
+    # again in the read; only the compare's value counts
+    waves[names["cell"][3]] = np.where(time < 10e-9, 0.83, np.where(time < 20e-9, 0.80, 0.86))
     found = w.written_levels(waves, VDD, names, w.compares(waves, VDD, names))
-    assert found["L2"] == pytest.approx(0.83)
+    assert found["L2"] == pytest.approx(0.86)
     assert found["R12"] == pytest.approx(0.72)
 
 

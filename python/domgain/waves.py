@@ -261,19 +261,24 @@ def rsl_difference(rises):
 # Levels as written
 # ----------------------------------------------------------------------------
 
-def written_levels(waves, vdd, names, compare_events, lead=20e-12):
-    """{name: mean volts} of each data level, sampled just before its WWL
-    falls, and of each reference, sampled at the start of its compares."""
-    time = waves["time"]
+def written_levels(waves, vdd, names, compare_events):
+    """{name: mean volts} of each data level and reference as the sense
+    amplifier sees it: the storage node at the start of the first compare
+    of each read, and each reference at the start of its compares.
+
+    The node moves after the write (WWL fall, RSL rising, RSL and RWL again
+    in the read), so the allocation is calibrated on the level at the
+    compare and not on the level written.
+    """
     found = {}
-    falls = crossings(time, signal(waves, names["wwl_en"]), vdd / 2, False, SETTLED)
-    for start, row, level in writes(waves, vdd, names):
-        later = falls[falls > start]
-        if later.size:
-            volts = value_at(time, signal(waves, names["cell"][row]), later[0] - lead)
-            found.setdefault(f"L{level}", []).append(volts)
-    for _, _, reference, _, volts in compare_events:
+    write_events = writes(waves, vdd, names)
+    seen = set()
+    for start, row, reference, cell, volts in compare_events:
         found.setdefault(("R01", "R12", "R23")[reference], []).append(volts)
+        written = [(when, level) for when, written_row, level in write_events if written_row == row and when < start]
+        if written and (written[-1][0], row) not in seen:
+            seen.add((written[-1][0], row))
+            found.setdefault(f"L{written[-1][1]}", []).append(cell)
     return {name: float(np.mean(values)) for name, values in found.items()}
 
 
