@@ -118,6 +118,44 @@ stand in signoff/pending.
      - Lift map, read-state capacitance and leakage at the hold voltage in the
        model, drift stated in read-state volts.
      - pending: model and its bench
+   * - 16
+     - The first rebudget of energy (3.47 pJ a pair) came to about 5.6 pJ:
+       flops clocked at both edges, a delay-cell chain for the windows, four
+       word-line pulses a read and a 140 um RSL pull-down swung in every access.
+     - high
+     - Input latches and output registers clocked only after a read, an access
+       timer with RC delay elements in the column, the row's RWL held across
+       both compares, a split RSL pull-down whose wide half acts only in reads;
+       every block group printed against its budget.
+     - power bench (not met, signoff/pending)
+   * - 17
+     - A row read back to back at the rated cycle loses L3 past R23 within
+       30 us.
+     - high
+     - RSL low only around the compares of a read, the allocation carries 600
+       reads of one row within 30 us, the datasheet states the largest number
+       of reads of one row within 30 us as a limit of use.
+     - disturb bench, row read_disturb
+   * - 18
+     - The sign-off run overran CI's hard limit (61 minutes on 8 cores).
+     - high
+     - Pattern and retention cut into parallel parts, the mismatch samples on a
+       read-path column with twelve rows lumped, runs timed by CI.
+     - CI run, which prints each bench's time
+   * - 19
+     - A read cycle found on nominal decisions fails slow mismatch samples.
+     - medium
+     - Fixed compare windows set by the access timer, only the word lines and
+       RSL released at the decision; the pattern and the samples at the rated
+       period; each sample's slowest decision printed against its window.
+     - levels bench (samples), cycle bench
+   * - 20
+     - R23 cannot be refilled through a write transistor held on at ss with VDD
+       1.32 V and VHV 2.43 V.
+     - medium
+     - All three reference lines erased and shared from dividers at VDD, R23's
+       about 180 fF.
+     - pattern bench at every corner
 
 2 Notes on finding 1
 ====================
@@ -163,3 +201,41 @@ a few mV in 30 us and not hundreds. The write transistor's off-current (2.8 pA
 at 1.32 V with WBL at VSS) is now the largest part of the hold current at the
 upper levels, and the gate current charging SN from the source overlap is the
 largest at the lowest levels.
+
+3 Cases of the second reading
+=============================
+
+A second reading of the plan found three cases, each checked here with the
+shortest run that shows it. All three held for the plan of the first column,
+and each is now fixed in the one-period column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - RSL was low through all six phases of every access, so a row read
+       continuously at 20 MHz lost L3 past R23 well before 30 us, and the
+       retention bench read only after its holds.
+     - RSL falls with the read's share step and rises at the second decision
+       (a write keeps it low through the write); the allocation carries 600
+       reads of one row; the disturb bench measures the loss per read.
+     - disturb bench at ff, 85 C, 1.32 V, row read_disturb
+   * - 2
+     - The edge that registered a compare also started the precharge that
+       reset the latch being registered, a race no bench covered.
+     - The access timer latches each decision in its own result latch, which
+       is cleared only at the first compare of the next read; the edge that
+       registers it comes a whole access earlier.
+     - pattern bench at every corner, row capture_margin (0.5 ns or more)
+   * - 3
+     - A request at the second or third count of the free-running phase
+       counter missed phase 0, so a write could be lost silently.
+     - There is no phase counter: every rising edge with REQ high starts an
+       access.
+     - Icarus test tests/test_sequencer_requests.py, requests after 0, 1 and 2
+       idle cycles and back to back

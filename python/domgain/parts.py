@@ -92,6 +92,8 @@ def deck_text(root, header, netlist, body, tokens):
         body = body.replace(token, value)
     if re.search(r"PART_[A-Z]+", body):
         raise PartError("the deck holds a part token that this bench does not fill")
+    if not os.environ.get("PDK_ROOT"):
+        raise PartError("PDK_ROOT is not set, so the kit's cells cannot be included")
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return "\n".join([f".include {header}", f".include {netlist}", f".include {stdcells}",
                       body.replace("$ROOT", str(root)), ".end", ""])
