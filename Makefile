@@ -20,7 +20,7 @@ RUNS     := pattern_0 pattern_1 pattern_2 pattern_3 retention_low retention_high
             levels power cycle_read cycle_write disturb sequences
 STIMULI  := retention_low retention_high
 
-$(foreach p,0 1 2 3,$(eval program_pattern_$(p) := pattern)$(eval params_pattern_$(p) := FIRST_PASS=$(p) LAST_PASS=$(p)))
+$(foreach p,0 1 2 3,$(eval program_pattern_$(p) := pattern)$(eval params_pattern_$(p) := FIRST_PASS=$(p) LAST_PASS=$(p) PRESET=1))
 program_retention_low  := retention
 params_retention_low   := WBL_HIGH=0
 program_retention_high := retention

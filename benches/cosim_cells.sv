@@ -11,7 +11,8 @@ module domgain_cosim_cells #(
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 20
+    parameter integer DISTURB_READS = 20,
+    parameter integer PRESET        = 0
 ) (
     // RDATA[1] RDATA[0] VALID CMP
     input  logic [3:0]  from_logic,
@@ -27,7 +28,8 @@ module domgain_cosim_cells #(
         .FIRST_PASS    (FIRST_PASS),
         .LAST_PASS     (LAST_PASS),
         .WBL_HIGH      (WBL_HIGH),
-        .DISTURB_READS (DISTURB_READS)
+        .DISTURB_READS (DISTURB_READS),
+        .PRESET        (PRESET)
     ) tester (
         .CLK      (to_logic[10]),
         .RST_N    (to_logic[9]),

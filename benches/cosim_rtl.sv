@@ -13,7 +13,8 @@ module domgain_cosim_rtl #(
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 20
+    parameter integer DISTURB_READS = 20,
+    parameter integer PRESET        = 0
 ) (
     // rest bit1 bit0
     input  logic [2:0]  from_column,
@@ -33,7 +34,8 @@ module domgain_cosim_rtl #(
         .FIRST_PASS    (FIRST_PASS),
         .LAST_PASS     (LAST_PASS),
         .WBL_HIGH      (WBL_HIGH),
-        .DISTURB_READS (DISTURB_READS)
+        .DISTURB_READS (DISTURB_READS),
+        .PRESET        (PRESET)
     ) tester (
         .CLK, .RST_N, .REQ, .WE, .ADDR, .WDATA, .MARGIN, .WBL_HOLD, .RDATA, .VALID, .CMP
     );

@@ -5,9 +5,12 @@
 * ============================================================================
 
 * Run by python/domgain/parts.py, one pass of the pattern a part, each from
-* a supply ramp; PART_MODEL is the tester program of the part. The other
+* a supply ramp. The part's tester program, its length and the levels that
+* the previous pass leaves in the nodes come in through the part tokens. The other
 * fifteen columns hold L3, the worst case for the RSL drop.
 vlevel  level  0  pwl(0 0 10n {vdd})
+
+PART_PRESET
 
 * delay at or above the largest time step, or the Icarus bridge reverses time
 .model sequencer d_cosim simulation="ivlng" delay=100p

@@ -4,8 +4,8 @@
 * retention.sp   holds with WBL at VSS and at VDD, then reads
 * ============================================================================
 
-* Run by python/domgain/parts.py, one part for each held WBL; PART_STIMULUS
-* holds the part's recorded tester inputs. The logic runs as cells, because
+* Run by python/domgain/parts.py, one part for each held WBL, whose recorded
+* tester inputs come in through the part token. The logic runs as cells, because
 * the Icarus bridge needs its delay above the largest time step, and a hold
 * needs long steps. CLK is stopped and REQ held low in the holds, so the step
 * is bounded by the fourth argument of tran and not by the printing step.

@@ -14,7 +14,8 @@ module domgain_stimulus #(
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 20
+    parameter integer DISTURB_READS = 20,
+    parameter integer PRESET        = 0
 );
 
     logic       CLK, RST_N, REQ, WE, MARGIN, WBL_HOLD;
@@ -30,7 +31,8 @@ module domgain_stimulus #(
         .FIRST_PASS    (FIRST_PASS),
         .LAST_PASS     (LAST_PASS),
         .WBL_HIGH      (WBL_HIGH),
-        .DISTURB_READS (DISTURB_READS)
+        .DISTURB_READS (DISTURB_READS),
+        .PRESET        (PRESET)
     ) tester (
         .CLK, .RST_N, .REQ, .WE, .ADDR, .WDATA, .MARGIN, .WBL_HOLD,
         .RDATA (2'b00),

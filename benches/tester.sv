@@ -11,7 +11,8 @@ module domgain_tester #(
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
-    parameter integer DISTURB_READS = 20
+    parameter integer DISTURB_READS = 20,
+    parameter integer PRESET        = 0
 ) (
     output logic       CLK,
     output logic       RST_N,
@@ -186,8 +187,11 @@ module domgain_tester #(
         if (PROGRAM == "pattern") begin
             // pass FIRST_PASS - 1 is written first, so that every write of the
             // run overwrites the level that the whole pattern leaves there
+            // With PRESET the bench has already set every node to that level
             if (FIRST_PASS > 0)
-                for (integer row = 0; row < 16; row++) write(row, (row + FIRST_PASS - 1) % 4);
+                for (integer row = 0; row < 16; row++)
+                    if (PRESET != 0) memory[row] = (row + FIRST_PASS - 1) % 4;
+                    else             write(row, (row + FIRST_PASS - 1) % 4);
             for (integer pass = FIRST_PASS; pass <= LAST_PASS; pass++) begin
                 for (integer row = 0; row < 16; row++) write(row, (row + pass) % 4);
                 for (integer row = 0; row < 16; row++) read(row);

@@ -78,3 +78,29 @@ def test_every_bench_names_its_parts():
     assert not parts.BENCHES["pattern"]["holds"]
     assert parts.BENCHES["retention"]["holds"]
     assert {tuple(sorted(part)) for part in parts.BENCHES["retention"]["parts"]} == {("PART_STIMULUS",)}
+
+
+# ----------------------------------------------------------------------------
+# Levels preset from the previous pass
+# ----------------------------------------------------------------------------
+
+INCLUDE = "* Target levels as fractions of VDD:\n*   L0 0.0000  R01 0.4606  L1 0.5708  R12 0.6208  L2 0.7666  R23 0.8166  L3 1.0000\n"
+
+
+def test_targets_are_read_from_the_include():
+    assert parts.targets(INCLUDE) == {"L0": 0.0, "L1": 0.5708, "L2": 0.7666, "L3": 1.0}
+    with pytest.raises(parts.PartError):
+        parts.targets("* no levels here\n")
+    with pytest.raises(parts.PartError):
+        parts.targets("*   L0 0.0000  L1 x  L2 0.7  L3 1.0\n")
+
+
+def test_each_row_starts_at_the_previous_pass_level():
+    fractions = parts.targets(INCLUDE)
+    assert parts.preset_text(fractions, 1.2, 0) == ""
+    lines = parts.preset_text(fractions, 1.2, 2).splitlines()
+    assert len(lines) == 16
+    # pass 1 leaves row r at level (r + 1) mod 4
+    assert lines[0] == ".ic v(xcol.xcell0.sn)=0.6850"
+    assert lines[2] == ".ic v(xcol.xcell2.sn)=1.2000"
+    assert lines[3] == ".ic v(xcol.xcell3.sn)=0.0000"

@@ -53,6 +53,14 @@ def test_pattern_part_overwrites_the_previous_pass(tmp_path):
     assert [(mode, row, level) for _, mode, row, level in served[16:18]] == [(0, 0, 2), (0, 1, 3)]
 
 
+def test_a_preset_part_starts_with_its_own_pass(tmp_path):
+    log, figures, served = run(tmp_path, "pattern", FIRST_PASS=2, LAST_PASS=2, PRESET=1)
+    assert figures["errors"] == 0, log
+    assert figures["reads"] == 16
+    assert len(served) == 32
+    assert [(mode, row, level) for _, mode, row, level in served[:2]] == [(0, 0, 2), (0, 1, 3)]
+
+
 @pytest.mark.parametrize("high", [0, 1])
 def test_retention(tmp_path, high):
     log, figures, served = run(tmp_path, "retention", WBL_HIGH=high)

@@ -10,6 +10,7 @@ module tester_loop #(
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
     parameter integer WBL_HIGH      = 0,
+    parameter integer PRESET        = 0,
     parameter integer ACCESS_PS     = 7500,
     parameter integer WRONG_ROW     = -1
 );
@@ -26,7 +27,8 @@ module tester_loop #(
         .PERIOD_PS  (PERIOD_PS),
         .FIRST_PASS (FIRST_PASS),
         .LAST_PASS  (LAST_PASS),
-        .WBL_HIGH   (WBL_HIGH)
+        .WBL_HIGH   (WBL_HIGH),
+        .PRESET     (PRESET)
     ) tester (.*);
 
     domgain_sequencer sequencer (.*);

@@ -28,9 +28,11 @@ FAILED = re.compile(r"(?m)^(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\)
 BENCHES = {
     "pattern": {
         "deck": "benches/pattern.sp",
-        # part 0 writes and reads 32 times, the others first rewrite the pass before
-        "parts": [{"PART_MODEL": f"build/cosim/cosim_rtl_pattern_{part}.vvp",
-                   "PART_STOP": "410n" if part == 0 else "570n"} for part in range(4)],
+        # Part p runs pass p alone. From part 1 on, every storage node starts
+        # at the level that pass p - 1 leaves there, set by initial condition
+        # in place of sixteen more writes.
+        "parts": [{"PART_MODEL": f"build/cosim/cosim_rtl_pattern_{part}.vvp", "PART_STOP": "410n",
+                   "PART_PRESET": part} for part in range(4)],
         "holds": False,
     },
     "retention": {
@@ -39,6 +41,9 @@ BENCHES = {
         "holds": True,
     },
 }
+
+ALLOCATION = "cells/allocation.spice"
+TARGETS = re.compile(r"(?m)^\*\s+(L0\s.*)$")
 
 SUMS = {"errors", "reads", "errors_30us", "errors_60us", "compares", "wrong_compares"}
 LEAST = {"read_margin_mv", "share_gap_ps", "window_ps", "decision_lead_ps", "capture_margin_ps"}
@@ -82,7 +87,32 @@ def printed(log_text):
     return found
 
 
-def deck_text(root, header, netlist, body, tokens):
+def targets(include_text):
+    """{level: fraction of VDD} of the data levels, from the allocation include."""
+    found = TARGETS.search(include_text)
+    if not found:
+        raise PartError("the allocation include gives no target levels")
+    words = found.group(1).split()
+    pairs = dict(zip(words[0::2], words[1::2]))
+    try:
+        return {level: float(pairs[level]) for level in ("L0", "L1", "L2", "L3")}
+    except (KeyError, ValueError):
+        raise PartError("the allocation include's target levels are garbled") from None
+
+
+def preset_text(fractions, vdd, part):
+    """Initial conditions that leave row r at the level of pass part - 1, or nothing for part 0."""
+    if part == 0:
+        return ""
+    return "\n".join(f".ic v(xcol.xcell{row}.sn)={fractions[f'L{(row + part - 1) % 4}'] * vdd:.4f}"
+                     for row in range(16))
+
+
+def deck_text(root, header, netlist, body, tokens, vdd=None):
+    tokens = dict(tokens)
+    if "PART_PRESET" in tokens:
+        fractions = targets((root / ALLOCATION).read_text())
+        tokens["PART_PRESET"] = preset_text(fractions, vdd, tokens["PART_PRESET"])
     for token, value in tokens.items():
         if token.endswith(("_MODEL", "_STIMULUS")):
             target = root / value
@@ -104,13 +134,18 @@ def run_part(root, folder, index, body, tokens, vdd, holds):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text("* domgain column bench part\n" + deck_text(root, os.environ["SIGNOFF_HEADER"],
-                                                               os.environ["SIGNOFF_NETLIST"], body, tokens))
+                                                               os.environ["SIGNOFF_NETLIST"], body, tokens, vdd))
     log = folder / "run.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=os.environ | {"ROOT": str(root)})
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                 env=os.environ | {"ROOT": str(root)})
+        # the run's own processor time, which the wall time overstates when
+        # signoff's runs and the parts together outnumber the cores
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(text):
+    if child.returncode != 0 or FAILED.search(text):
         raise PartError(f"ngspice failed in part {index}; see {log}")
     found = printed(text)
     try:
