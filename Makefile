@@ -112,7 +112,7 @@ calibrate: venv logic cosim
 plots: venv
 	$(PYTHON) -m domgain.plots --leakage $(DATA)/leakage_ff_1v32.json \
 	    --allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json $(RULES) \
-	    --pattern-run build/signoff/domgain/spec/pattern/tt --output doc
+	    --pattern-run build/signoff/domgain/spec/pattern/tt/part0 --output doc
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -12,20 +12,25 @@ domgain 2-bit gain-cell eDRAM column
 domgain stores two bits in each 3T gain cell of IHP SG13G2. A cell has a write
 transistor (sg13_hv_nmos, 0.4 x 0.5 um), a storage transistor (sg13_lv_nmos,
 1.0 x 0.5 um) whose gate is the storage node SN, a read transistor
-(sg13_lv_nmos, 1.0 x 0.13 um), and a 32 fF MIM storage capacitor from SN to VSS.
+(sg13_lv_nmos, 1.5 x 0.13 um), and a 32 fF MIM storage capacitor from SN to VSS.
 The storage transistor's source is the row's read source line RSL, which is held
-at VDD while the row is idle and at VSS while the row is written or read. With
-RSL at VDD the storage transistor's channel is off and its gate tunnelling
-stops, which is what lets a level survive 30 us at 85 C.
+at VDD while the row is idle and pulled to VSS only while the row is written or
+compared. With RSL at VDD the storage transistor's channel is off and its gate
+tunnelling stops, which is what lets a level survive 30 us at 85 C.
 
 A column holds 16 data rows and 3 reference rows. Four levels are written by
 charge sharing between the cell segment of the write bitline and two drawn MIM
-segments. A read compares the cell against reference cells of the same design
-on a folded bitline pair, first against R12 and then against R23 or R01, with a
-current-race latch. The reference cells are rewritten at the start of every
-read. The levels and references come from the project's level allocation, which
-places them so that every level reaches its bound at the same time under the
-worst-case leakage measured at ff and 85 C.
+segments. A read compares the cell against reference cells on a folded bitline
+pair, first against R12 and then against R23 or R01, with a current-race latch.
+The references are shared afresh at the start of every read from dividers at
+VDD into erased lines. The levels and references come from the project's level
+allocation, which places them so that every level reaches its bound at the
+same time under the worst-case leakage measured at ff and 85 C, with 600 reads
+of one row within the 30 us hold.
+
+An access takes one CLK period. The column's access timer makes every strobe of
+a write or a read from the go edge of the sequencer, with delays of poly
+resistors and MIM capacitors, and latches each compare's decision as it is made.
 
 Every figure in this datasheet comes from the schematic, with estimated wire
 loads and the other fifteen columns of a 16x16 macro as loads on the row lines.
@@ -34,8 +39,9 @@ No layout is drawn yet.
 2 Pins
 ======
 
-The column subcircuit (cells/column.spice) has the ports listed below. All
-controls come from the sequencer and enter the column through kit buffers.
+The column subcircuit (cells/column.spice) has the ports listed below. The
+controls come from the sequencer through kit cells; the strobes of the steps
+are made inside the column by its access timer.
 
 .. list-table::
    :header-rows: 1
@@ -46,37 +52,42 @@ controls come from the sequencer and enter the column through kit buffers.
    * - sel0 to sel15
      - in
      - static one-hot row select, decoded from the latched address
-   * - wwl_en, wwlr_en
+   * - go
      - in
-     - data-row and reference-row write word-line strobes
-   * - rwl_en, refsel0 to refsel2
+     - a rising edge starts one access
+   * - write_en, margin_en
      - in
-     - read word-line strobe, static reference select (R01, R12, R23)
-   * - rsl_en_n
+     - access mode, latched by the timer when the access starts
+   * - t1 to t3
      - in
-     - read source line strobe, low for the whole access
-   * - t1 to t3, pch_w, share_w
-     - in
-     - thermometer code, precharge and share of the level generator
-   * - pch_r, share_r, force
-     - in
-     - precharge and share of the reference generator, margin-mode force
-   * - pch_b, sae
-     - in
-     - bitline and latch precharge, sense enable
+     - thermometer code of the write level
    * - vref_force
      - analog in
      - middle reference level in margin mode
-   * - sa_out
+   * - rest
      - out
-     - compare result, high when the cell is above the reference
-   * - wwl, wwlr, rwl, rwlr, rsl
+     - high while the timer rests; falls after go and rises when the access
+       has ended
+   * - bit1, bit0
      - out
-     - row lines, brought out so that a bench can load them with the other
-       fifteen columns
-   * - vdd, vhv, vss
+     - result latches of the two compares, held until the first compare of
+       the next read
+   * - wwl0 to wwl15, wwlr, rwl0 to rwl15, rwlr0 to rwlr2, rsl0 to rsl15, wbl
+     - out
+     - row lines and the write bitline, brought out so that a bench can load
+       them with the other fifteen columns or hold WBL
+   * - vdd_timer, vdd_ctl, vdd_wwl, vdd_rwl, vdd_rsl, vdd_level, vdd_ref,
+       vdd_pre, vdd_sa
      - supply
-     - 1.20 V (1.08 to 1.32 V), boost rail 2.70 V (2.43 to 2.97 V), ground
+     - VDD, 1.20 V (1.08 to 1.32 V), split by block group for the power bench;
+       one net in the macro
+   * - vhv_data, vhv_ref
+     - supply
+     - boost rail VHV, 2.70 V (2.43 to 2.97 V), of the data and reference
+       word lines
+   * - vss
+     - supply
+     - ground
 
 The sequencer (rtl/sequencer.sv, module domgain_sequencer) has the ports below,
 besides the column controls.
@@ -89,79 +100,95 @@ besides the column controls.
      - Function
    * - CLK
      - in
-     - three times the access rate, both edges used
+     - one rising edge per access
    * - RST_N
      - in
-     - asynchronous reset, active low
+     - asynchronous reset, active low, clears every output
    * - REQ, WE
      - in
-     - access request and write enable, sampled at the rising edge that starts
-       an access
+     - access request and write enable, sampled at every rising edge
    * - ADDR[3:0], WDATA[1:0], MARGIN
      - in
-     - row, write data and margin mode
+     - row, write data and margin mode, taken with REQ
    * - RDATA[1:0], VALID
      - out
-     - read data, valid after the rising edge that closes phase 5; VALID is high
-       for the following cycle
+     - read data, registered at the rising edge after a read; VALID is high
+       for that one cycle
    * - CMP
      - out
-     - raw compare of a margin read
-   * - SA_OUT
-     - in
-     - sense amplifier output, through the column's output buffer
+     - first compare of a margin read, registered like RDATA
 
 3 Operation
 ===========
 
-An access takes three CLK cycles, six half-cycle phases, and phase 0 is the
-first CLK-high half. REQ, WE, ADDR, WDATA and MARGIN must be set up before the
-rising edge that starts an access and held until the falling edge that ends
-phase 0, because the input latches are transparent in phase 0. Back-to-back
-accesses are allowed. The phases are listed below.
+An access takes one CLK period. A rising CLK edge with REQ high starts an
+access, whatever came before it, so a request can follow an idle stretch or
+another access directly. REQ, WE, ADDR, WDATA and MARGIN must be set up before
+the rising edge and held until go has risen, a gate delay after the edge, because
+the input latches are open while the column rests. The access timer then runs
+the steps below from the go edge, with fixed delays of poly resistors and MIM
+capacitors, and leaves every strobe at rest, RSL high and the word lines low
+before the next rising edge at the rated period.
 
 .. list-table::
    :header-rows: 1
 
-   * - Phase
+   * - Step
      - Write
      - Read
-   * - 0
-     - inputs latched, RSL falls, segments precharged to the code
-     - RSL falls, bitlines and latch precharged, dummies reset, reference
-       dividers precharged, reference WWL rises
    * - 1
-     - WWL rises, SN takes the cell segment's precharge level
-     - dividers shared, reference SNs settle
+     - row RSL falls, segments precharged to the code, row WWL rises and
+       erases SN
+     - reference dividers, precharged and their lines erased at rest, are
+       shared into the lines
    * - 2
-     - precharge off, then share on
-     - reference WWL falls, precharge released
+     - precharge off, then share on, SN settles to the level
+     - row RSL falls, the row's RWL and R12's RWL rise into the bitline
+       precharge
    * - 3
-     - share held, SN settles to the level
-     - compare against R12, bit 1 registered at the closing edge
+     - WWL falls with the share held
+     - compare 1 in a fixed window; bit 1 is latched as the latch decides and
+       R12's RWL falls
    * - 4
-     - WWL falls with WBL held
-     - bitlines and latch precharged again
+     - share released, WBL cleared to 0 V, RSL rises
+     - bitlines and latch precharged again with the row's RWL held, R23 after
+       a 1 or R01 after a 0 rises into the precharge
    * - 5
-     - share released, WBL returns to 0 V, RSL rises
-     - compare against R23 after a 1 or R01 after a 0, bit 0 registered, RSL
-       rises
+     -
+     - compare 2 in a fixed window; bit 0 is latched, and at the decision
+       both RWLs fall and RSL rises
 
-The data-row WWL rises in phase 1, not in phase 0, so that the row select has
-settled from the latched address before any word line moves. An unresolved
-compare does not keep the previous bit, because the output latch is cleared in
-every precharge. The latch footer forces a decision, so an unresolved compare
-reads as a fresh bit and not as an error code.
+The next rising edge registers bit 1 and bit 0 into RDATA with VALID. The
+result latches are cleared only at the start of the first compare of the next
+read, so the edge that registers them never races their clear. In margin mode
+a read does compare 1 only, against the middle reference line, which is
+driven from vref_force instead of its divider, and the next edge returns the
+decision on CMP. A tester finds a cell's level by searching vref_force for
+the edge where CMP changes.
+
+The reference word line is held at VHV while the column is powered, so each
+reference cell's node is part of its reference line. The reference cells
+(ref_cell) have the read devices and storage capacitor of a data cell and a
+write transistor five times as wide, so that their nodes settle within the
+share step at ss.
+
+Power-up needs no sequence of the supplies. The word-line drivers come up with
+every word line low from VDD before VHV, VHV before VDD and both together
+(benches/wwl_startup.sp at sf and ff, word lines below 1 uV once both
+supplies are up). With VHV up first, every data word line follows VHV until
+VDD arrives (2.99 V at sf), so no data is held across a power-up.
 
 4 Levels and references
 =======================
 
 The levels and references are placed by python/domgain/allocation.py from
 the leakage bench's tables at ff and 85 C, so that every level reaches its bound
-at the same time, and R01 sits at the sensing floor. The generated include
-cells/allocation.spice holds the side lengths of the square MIM segments and
-reference dividers that draw them. The targets below are fractions of VDD in
-the read state, after the WWL fall.
+at the same time after a hold and 600 reads of one row, and R01 sits at the
+sensing floor. The generated include cells/allocation.spice holds the side
+lengths of the square MIM segments and reference dividers that draw them. The
+targets below are fractions of VDD as the sense amplifier sees them, at the
+start of the first compare of a read; `make calibrate` records these levels
+from the pattern bench at tt, and `make allocation` trims the sizes by them.
 
 .. list-table::
    :header-rows: 1
@@ -177,25 +204,25 @@ the read state, after the WWL fall.
    * - Target, fraction of VDD
      - 0
      - 0.4606
-     - 0.5705
-     - 0.6205
-     - 0.7615
-     - 0.8115
-     - 0.9806
-   * - Written at tt, mV
-     - 9
-     - 575
-     - 706
-     - 765
-     - 935
-     - 997
-     - 1204
+     - 0.5708
+     - 0.6208
+     - 0.7666
+     - 0.8166
+     - 1.0000
+   * - As read at tt, mV
+     - 0
+     - 552
+     - 686
+     - 744
+     - 920
+     - 980
+     - 1195
 
-The written levels come from the pattern bench at tt. With the allocation's
-hold model on the same tables, every level stays inside its bounds for
-1290 us, against 710 us for levels spaced evenly from the sensing floor to VDD.
-Both hold figures come from the generator's own model of the leakage tables and
-not from a transient run. The drawn sizes are listed below.
+With the allocation's hold model on the same tables and 600 reads of one row at
+the read-disturb budget of 0.15 mV a read, every level stays inside its bounds
+for 886 us, against 204 us for levels spaced evenly from the sensing floor to
+VDD. Both hold figures come from the generator's own model of the leakage
+tables and not from a transient run. The drawn sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -203,15 +230,15 @@ not from a transient run. The drawn sizes are listed below.
    * - Capacitor
      - Side (um)
    * - level segment A
-     - 11.020
+     - 10.760
    * - level segment B
-     - 6.215
+     - 6.195
    * - R01 divider
-     - 4.690
+     - 4.740
    * - R12 divider
-     - 7.080
+     - 7.140
    * - R23 divider
-     - 1.805
+     - 12.010
 
 The figures below are drawn by `make plots` (python/domgain/plots.py) from the
 committed leakage tables and the allocation.
@@ -233,10 +260,12 @@ VDD.
 5 Results
 =========
 
-The table below gives every row of the specification. All figures come from
-the schematic and were made by `signoff run signoff/domgain.toml` on
-22 December 2026. The read margin is the smallest distance in storage-node
-volts between a cell and its reference, on the side of the written level.
+The table below gives every row of the specification and the project's own
+rows. All figures come from the schematic and were made by one
+`signoff run signoff/domgain.toml` on 22 December 2026 (42 minutes on 8 cores),
+whose table and values signoff leaves in build/signoff/domgain/spec/. The read
+margin is the smallest distance in storage-node volts between a cell and its
+reference at the start of a compare, on the side of the written level.
 
 .. list-table::
    :header-rows: 1
@@ -247,91 +276,208 @@ volts between a cell and its reference, on the side of the written level.
      - Conditions
    * - pattern_typical, cells read wrong
      - 0
-     - 0 of 64 reads, margin 50.8 mV
+     - 0 of 64 reads, margin 49.9 mV
      - tt
    * - pattern_corners, cells read wrong
      - 0
-     - 0 at each corner, margins 48.0 (ss), 43.3 (ff), 48.2 (sf), 41.0 mV (fs)
+     - 0 at each corner, margins 41.9 (ss), 51.6 (ff), 48.3 (sf), 40.4 mV (fs)
      - ss, ff, sf, fs
    * - retention_30us, levels read wrong
      - 0
-     - 0 at 1.08 V, margin 38.7 mV; 0 at 1.32 V, margin 43.5 mV
+     - 0 at 1.08 V, margin 51.7 mV; 0 at 1.32 V, margin 58.1 mV
      - ff, 85 C
    * - retention_60us (stretch)
      - 0
-     - 0 at 1.08 V and at 1.32 V
+     - 0 at 1.08 V (51.6 mV) and at 1.32 V (57.6 mV)
      - ff, 85 C
    * - mismatch_read, levels read wrong
      - 0
-     - 1 in each of 2 of 40 samples (not met)
+     - 0 in each of 40 samples, margins 40.2 to 47.1 mV
      - ss, 40 samples
    * - sa_offset_r01, r12, r23, sigma
      - 12 mV
-     - 5.63, 1.43 and 4.76 mV
+     - 4.80, 1.36 and 2.60 mV
      - ss, 40 samples
    * - read_cycle
      - 12 ns
-     - 11.64 ns
+     - 9.75 ns (9.0 ns failed, 10.5 and 9.75 ns passed)
      - ss
    * - write_cycle
      - 12 ns
-     - 6.36 ns or less
+     - 9.0 ns (7.5 and 8.25 ns failed)
      - ss
    * - power, all rails
      - 40 uW
-     - 124.1 uW (not met)
+     - 68.2 uW (not met)
      - tt, 20 MHz
    * - read_0v96 (stretch)
      - 0
-     - 0, margin 42.5 mV
+     - 0, margin 39.6 mV
      - tt, 0.96 V
+   * - read_disturb (own row), reads of one row carried within 30 us
+     - 600 or more
+     - 1536
+     - ff, 85 C, 1.32 V
+   * - capture_margin (own row), CLK edge to the first change of a result latch
+     - 0.5 ns or more
+     - 1.25 ns (ff) to 2.52 ns (ss)
+     - every corner
+
+Each compare has a fixed window set by the access timer. In the 40 mismatch
+samples at ss the slowest decision took 1.24 to 1.32 ns against windows of
+2.10 to 2.24 ns, so every decision came at least 0.89 ns before its window
+closed. In the pattern the slowest decision is 0.63 ns (ff) to 1.29 ns (ss)
+against windows of 1.33 to 2.17 ns. The RSL rise during a compare is at most
+6.4 mV with the other fifteen columns at L3 (levels bench, ss samples). The
+levels were placed and the rows run with the 10 ns rated period of
+section 6.
 
 .. figure:: pattern.png
 
-   Storage nodes of rows 0 to 3 and of the reference cells through the pattern
-   at tt, from the same run, drawn by `make plots`. In the hold RSL is at VDD
-   and lifts every stored node above its read-state level.
+   Storage nodes of rows 0 to 3 and of the reference cells through the first
+   pass of the pattern at tt, from the sign-off run of section 5, drawn by
+   `make plots`. At rest RSL is at VDD and lifts every stored node above its
+   read-state level; the references are shared in every read and erased at
+   rest.
 
-The same runs also measure some of the design budgets. The shortest gap
-between a precharge strobe and its share strobe is 164 ps (ff), and the RSL rise during a compare differs by at most 6.3 mV between the other
-columns at L3 and at L0 (levels bench, ss samples). The shortest time from a
-rising sense output to the end of its compare is 706 ps at ss in the pattern,
-and 464 and 508 ps in the two failing mismatch samples, where the compare of L3
-against R23 settles too late for the edge that registers it. The RT is to be
-sized again from that compare.
+6 Timing
+========
 
-6 Power
-=======
-
-The power row is measured by the power bench at tt with the logic as
-sg13g2_stdcell cells at transistor level, over seven back-to-back write and read
-pairs at 20 MHz. The split by rail is listed below. The total misses the 40 uW
-limit and the 35 uW design budget.
+The rated period is 10 ns. The cycle bench, with the sequencer as cells,
+searches the shortest period at ss with three runs for reads and three for
+writes (9.75 ns and 9.0 ns, section 5); the rows' limit is 12 ns. The table
+below gives, from the pattern runs of the same sign-off run, the time from a
+rising CLK edge to the fall of rest (the timer running) and to its rise (the
+column back at rest), with the RTL sequencer in cosimulation.
 
 .. list-table::
    :header-rows: 1
 
-   * - Rail
-     - Power (uW)
-   * - column, VDD (drivers, generators, read chain, control buffers)
-     - 53.0
-   * - logic, VDD
-     - 33.4
-   * - boost rail VHV (write word-line level shifters)
-     - 37.7
+   * - Corner
+     - Edge to rest falling (ns)
+     - Write, edge to rest (ns)
+     - Read, edge to rest (ns)
+   * - tt
+     - 0.6
+     - 5.7
+     - 6.2
+   * - ss
+     - 0.9
+     - 8.0
+     - 8.8
+   * - ff
+     - 0.4
+     - 4.5
+     - 4.8
+
+The result latches change first at least 1.25 ns after the rising edge that
+registers them (ff), against 0.5 ns required by the project's capture_margin
+row. The precharge-to-share gap at the timer's pins was 72.6 ps at ff in that
+run, under the plan's budget of 100 ps; the gap elements were lengthened
+afterwards, and the next sign-off run carries the new figure.
+
+7 Power
+=======
+
+The power row is measured by the power bench at tt with the sequencer as
+sg13g2_stdcell cells at transistor level, over seven write and read pairs at
+20 MHz. Each block group has its own supply pin on the column, and the bench
+prints its energy per write and per read. The groups are listed below against
+the plan's budget; the total misses the 40 uW limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block group
+     - Write (pJ)
+     - Read (pJ)
+     - Pair (pJ)
+     - Budget (pJ a pair)
+   * - sequencer logic
+     - 0.72
+     - 0.47
+     - 1.18
+     - 0.50
+   * - access timer
+     - 0.47
+     - 0.74
+     - 1.21
+     - 0.35
+   * - control buffers and strobe wiring
+     - 0.18
+     - 0.54
+     - 0.73
+     - 0.30
+   * - data word lines, from VHV
+     - 0.49
+     - 0.00
+     - 0.49
+     - 0.35
+   * - word-line drivers, from VDD
+     - 0.05
+     - 0.00
+     - 0.05
+     - 0.08
+   * - reference word line, from VHV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.02
+   * - RWL drivers
+     - 0.00
+     - 0.57
+     - 0.57
+     - 0.45
+   * - RSL drivers
+     - 0.40
+     - 0.85
+     - 1.25
+     - 0.50
+   * - level_gen
+     - 0.24
+     - 0.01
+     - 0.24
+     - 0.45
+   * - ref_gen
+     - 0.00
+     - 0.26
+     - 0.26
+     - 0.36
+   * - bl_precharge
+     - 0.00
+     - 0.33
+     - 0.33
+     - 0.20
+   * - sense_amp
+     - 0.00
+     - 0.50
+     - 0.50
+     - 0.30
    * - total
-     - 124.1
+     - 3.80
+     - 3.02
+     - 6.82 (68.2 uW)
+     - 3.86 (39 uW)
 
-The level shifters take 3.8 pJ from VHV for each write and read pair, four
-times the energy of their load. The logic, clocked at 60 MHz, takes twice its
-budget of 16 uW, so a self-timed phase chain clocked once per access is the next
-step for the logic.
+The rebuilt level shifter takes 0.49 pJ from VHV a write against 1.67 pJ in
+the first column, and the held reference word line nothing against 2.10 pJ.
+The access timer, the RSL drivers and the logic are furthest over their
+budgets and are the next work.
 
-7 Open items
+8 Limits of use
+===============
+
+A row may be read at most 1536 times within any 30 us, measured at ff, 85 C
+and 1.32 V: the disturb bench finds a loss of 0.163 mV a read at L3 and
+0.006 mV at L1, against a reserve of 251 mV for reads that the allocation
+keeps at L3 after the 30 us hold. The allocation is made for 600 reads at the
+budget of 0.15 mV. A refresh scheduler must keep every row within that count.
+
+9 Open items
 ============
 
-The rows that are not met and the parts of the specification that are not built
-yet are listed in signoff/pending with their reasons. The margin-mode edge
-search (the middle reference forced from vref_force, and the single compare
-returned on CMP) exists only as a first cut in the sequencer and is not
-characterised, so its procedure is not given here yet.
+The rows that are not met, the design budgets that are missed and the parts of
+the specification that are not built yet are listed in signoff/pending with
+their reasons. Margin mode is built but not characterised, so its edge-search
+procedure is not given here yet.
+

@@ -5,75 +5,100 @@ holds one of four levels on the gate of its storage transistor, written by charg
 sharing on a folded write bitline and read by two successive compares against
 reference gain cells. The levels and references are placed by the project's own
 allocation so that every level reaches its bound at the same time under the
-worst-case leakage measured at ff and 85 C. The column is meant as dense scratch
-storage for SoC accelerators whose data lives only tens of microseconds.
+worst-case leakage measured at ff and 85 C, with 600 reads of one row carried
+within the 30 us hold. The column is meant as dense scratch storage for SoC
+accelerators whose data lives only tens of microseconds.
 
-This first transistor-level column holds 16 data rows, 3 reference rows, all row
-drivers, the level and reference generators, the bitline precharge and the sense
-amplifier, with the other fifteen columns of a 16x16 macro as loads on the row
-lines. The read sequencer is synthesisable SystemVerilog and acts in every bench,
-as RTL in ngspice's d_cosim or as sg13g2_stdcell cells at transistor level.
+The column holds 16 data rows, 3 reference rows, all row drivers, the level and
+reference generators, the bitline precharge, the sense amplifier and a
+self-timed access timer, with the other fifteen columns of a 16x16 macro as
+loads on the row lines. An access takes one CLK period: the rising edge that
+takes a request starts the timer, which runs the steps of a write or a read
+from RC delay elements and returns the column to rest before the next edge.
+The sequencer is synthesisable SystemVerilog and acts in every bench, as RTL in
+ngspice's d_cosim or as sg13g2_stdcell cells at transistor level.
 
 ## Block diagram
 
 ```
-              CLK REQ WE ADDR WDATA MARGIN            RDATA VALID CMP
-                            |                               ^
-                  +---------v-------------------------------+---------+
-                  | domgain_sequencer (rtl/, sg13g2_stdcell cells)    |
-                  +--+--------+---------+---------+--------+-----+----+
-                 sel, strobes |     t, pch_w,   pch_r,   pch_b  sae  ^ SA_OUT
-                     |        |     share_w     share_r    |     |    |
-   VHV  +------------v--+ +---v---------+ +--v---------+   |     |    |
-    --->| wwl_driver x17| | rwl_driver  | | ref_gen    |   |     |    |
-        | rsl_driver x16| | x19         | | R01 R12 R23|   |     |    |
-        +------+--------+ +---+---------+ +--+---------+   |     |    |
-     WWL RSL   |              | RWL          | WBLR0..2    |     |    |
-        +------v--------------v--------------v----------+  |     |    |
-        | 16 gc_cell on RBL + 16 dummy_cell on RBLR     |  |     |    |
-        |  3 gc_cell (references) on RBLR + 3 dummies   |  |     |    |
-        +------^---------------------+-----------+------+  |     |    |
-          WBL  |                 RBL |      RBLR |         |     |    |
-        +------+------+         +----v-----------v-----+   |     |    |
-        | level_gen   |         | bl_precharge         |<--+     |    |
-        | segments A,B|         | sense_amp            |<--------+    |
-        +-------------+         +----------+-----------+              |
-                                           +--------------------------+
+         CLK REQ WE ADDR WDATA MARGIN                 RDATA VALID CMP
+                        |                                   ^
+              +---------v-----------------------------------+---------+
+              | domgain_sequencer (rtl/, sg13g2_stdcell cells)        |
+              +--+----------+---------------------------------^-------+
+             sel0..15   go, write_en, margin_en, t1..t3       | rest bit1 bit0
+                 |          |                                 |
+                 |    +-----v---------------------------------+-------+
+                 |    | access_timer: RC steps, strobes, result latches|
+                 |    +--+--------+---------+---------+--------+----^--+
+                 |  wwl_en rsl_en  rwl_en   pch_w      pch_r  pch_b |out
+                 |       rsl_r    ref_en0-2 share_w    share_r sae  |outb
+   VHV  +--------v------v-+ +------v-----+ +-v--------+ +-v------+  |
+    --->| wwl_driver x17  | | rwl_driver | | level_gen| | ref_gen|  |
+        | rsl_driver x16  | | x19        | | A, B     | | dividers  |
+        +------+----------+ +---+--------+ +--+-------+ +--+-----+  |
+     WWL RSL   |            RWL |         WBL |    WBLR0-2 |        |
+        +------v----------------v-------------v------------v------+ |
+        | 16 gc_cell on RBL + 16 dummy_cell on RBLR               | |
+        |  3 ref_cell on RBLR (WWL held at VHV) + 3 dummies       | |
+        +-------------------+----------------------+--------------+ |
+                        RBL |                 RBLR |                |
+                       +----v----------------------v---+            |
+                       | bl_precharge, sense_amp       +------------+
+                       +-------------------------------+
 ```
+
+## Interface
+
+The sequencer's pins are listed below; the column's own ports are in the
+datasheet, section 2.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | one rising edge per access, 10 ns rated period |
+| RST_N | in | asynchronous reset, active low, clears every output |
+| REQ, WE | in | request and write enable, sampled at every rising edge |
+| ADDR[3:0], WDATA[1:0], MARGIN | in | row, write data, margin mode |
+| RDATA[1:0], VALID | out | read data with VALID, registered at the edge after the read |
+| CMP | out | first compare of a margin read |
 
 ## Results
 
-The table lists each row of the specification with its latest figure. Every
-figure comes from the schematic (no layout is drawn yet), with estimated wire
-loads and the other fifteen columns as row-line loads. All were made by the run
-`signoff run signoff/domgain.toml` of 22 December 2026 (8 cores, 49 minutes),
-whose table and values signoff leaves in build/signoff/domgain/spec/.
+The table lists each row of the specification and the project's own rows with
+its latest figure. Every figure comes from the schematic (no layout is drawn
+yet), with estimated wire loads and the other fifteen columns as row-line
+loads. All were made by one `signoff run signoff/domgain.toml` of
+22 December 2026 (42 minutes on 8 cores), whose table and values signoff leaves
+in build/signoff/domgain/spec/.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 50.8 mV | tt | met |
-| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 41.0 mV (fs) | tt ss ff sf fs | met |
-| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 38.7 mV) and at 1.32 V (43.5 mV) | ff, 85 C | met |
+| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 49.9 mV | tt | met |
+| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 40.4 mV (fs) | tt ss ff sf fs | met |
+| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 51.7 mV) and at 1.32 V (58.1 mV) | ff, 85 C | met |
 | retention_60us (stretch) | 0 | 0 at 1.08 V and at 1.32 V | ff, 85 C | met |
-| mismatch_read: levels read wrong, 40 samples | 0 | 1 in each of samples 12 and 16 | ss | missed |
-| sa_offset_r01, sigma | 12 mV | 5.63 mV | ss | met |
-| sa_offset_r12, sigma | 12 mV | 1.43 mV | ss | met |
-| sa_offset_r23, sigma | 12 mV | 4.76 mV | ss | met |
-| read_cycle | 12 ns | 11.64 ns | ss | met |
-| write_cycle | 12 ns | 6.36 ns or less | ss | met |
-| power, all rails, 20 MHz | 40 uW | 124.1 uW | tt | missed |
-| read_0v96 (stretch) | 0 | 0, margin 42.5 mV | tt, 0.96 V | met |
+| mismatch_read: levels read wrong, 40 samples | 0 | 0 in every sample, margins 40.2 to 47.1 mV, slowest decision 1.32 ns in windows of 2.10 ns or more | ss | met |
+| sa_offset_r01, sigma | 12 mV | 4.80 mV | ss | met |
+| sa_offset_r12, sigma | 12 mV | 1.36 mV | ss | met |
+| sa_offset_r23, sigma | 12 mV | 2.60 mV | ss | met |
+| read_cycle | 12 ns | 9.75 ns | ss | met |
+| write_cycle | 12 ns | 9.0 ns | ss | met |
+| power, all rails, 20 MHz | 40 uW | 68.2 uW | tt | missed |
+| read_0v96 (stretch) | 0 | 0, margin 39.6 mV | tt, 0.96 V | met |
+| read_disturb (own): reads of one row within 30 us | 600 | 1536 (0.163 mV a read at L3) | ff, 85 C, 1.32 V | met |
+| capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.25 ns | ff (worst) | met |
 | allocation_gain (stretch) | none | not measured, no model yet | ff | open |
 | model_drift | 15 % | not measured, no model yet | | open |
 | sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | not measured, not built yet | | open |
 
 The margins are the smallest distance, in storage-node volts, between a cell
-and the reference that it is compared with, on the side of its written level.
-The write-cycle search stops at its fifth run, which passed, so 6.36 ns is an
-upper bound.
+and the reference that it is compared with at the start of the compare, on
+the side of its written level. Power is split by block group in the
+datasheet, section 7.
 
-Rows that are not met, and parts of the specification that are not built yet,
-are listed with their reasons in `signoff/pending`, which CI prints.
+Rows that are not met, design budgets that are missed, and parts of the
+specification that are not built yet are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -95,17 +120,19 @@ make          # builds the Python environment, the logic and the testers, runs t
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make leakage` and `make allocation` remake the committed leakage tables and the
-generated allocation include. `bash .ci/run` is the CI entry point, and it
+`make leakage`, `make calibrate` and `make allocation` remake the committed
+leakage tables, the levels recorded at tt and the generated allocation
+include. `bash .ci/run` is the CI entry point, and it
 prints each bench's wall time.
 
-The whole sign-off run took 49 and 54 minutes in two runs on 8 cores of this
-machine, against the aim of 30 minutes, and a shared CI host has run the benches
-2.4 times slower. The longest single ngspice runs are the two retention runs (19
-to 23 minutes of one core with every core busy, 4 to 8 minutes over the aim of
-15) and the pattern at ss (17 to 21 minutes). A column run costs about 5 us for
-each of its 1240 MOS devices at every Newton iteration, and the pattern needs
-about 28,000 time points for its 128 accesses.
+The whole sign-off run of 22 December 2026 took 42 minutes on 8 cores of this
+machine (296 minutes of processor time), against the aim of 30 minutes. Its
+longest single runs were the pattern parts, about 26 minutes of wall time each
+with the parts and signoff's own runs outnumbering the cores three to one.
+Since then the pattern parts start from the levels of the previous pass
+instead of writing them, which takes each part from 570 ns to 410 ns of
+simulated time; `bash .ci/run` prints each bench's wall time and each part's
+processor time.
 
 ## Layout of the repository
 
