@@ -134,7 +134,7 @@ xrun_late run_n    run_late               vdd  vss  timer_inv
 * 0.3 ns   bitlines and latch precharged again
 * 0.7 ns   R23 or R01 word line up into the precharge
 * 2.5 ns   compare 2
-xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=32u   cside=1.6u
+xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xr2  step1   lead1  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.8u
 xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=15u   cside=1.5u
 xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
@@ -152,7 +152,7 @@ xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 * 0.2 ns  gap before the clear
 * 0.4 ns  write bitline cleared
 xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=130u  cside=2.8u
-xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=32u   cside=1.6u
+xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
 xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
 xw5  wstep4  wstep5  run_late  vdd  vss  rise_delay  rlen=10u   cside=1.2u

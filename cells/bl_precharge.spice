@@ -5,7 +5,7 @@
 .subckt bl_precharge pch rbl rblr vdd vss
 
 * precharge pair, 1 um2 each for matching; takes 48 fF from 0 V to
-* within 50 mV of the phase-end level in 0.85 ns at ss
+* within 50 mV of its settled level in 0.85 ns at ss
 XPRE   vdd   pch   rbl    vss  sg13_lv_nmos  w=6.0u  l=0.13u
 XPRER  vdd   pch   rblr   vss  sg13_lv_nmos  w=6.0u  l=0.13u
 

@@ -6,7 +6,7 @@
 
 * write
 * off-current is mostly edge leakage, 2.8 pA at ff, 85 C; 0.4 um settles SN
-* within 1 % in a phase at ss and keeps the WWL load near 1 fF a cell
+* within 1 % in the share step at ss and keeps the WWL load near 1 fF a cell
 XWT  sn   wwl  wbl  vss  sg13_hv_nmos  w=0.4u  l=0.50u
 
 * storage and read

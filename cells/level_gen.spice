@@ -30,12 +30,12 @@ xlow_a     low_a     pch_off t1  vdd  vss  sg13g2_nor2_1
 xlow_b     low_b     pch_off t2  vdd  vss  sg13g2_nor2_1
 xlow_w     low_w     pch_off t3  vdd  vss  sg13g2_nor2_1
 
-* segment A carries 180 fF and must settle in the two precharge phases
+* segment A carries 175 fF and must settle within the 2 ns precharge step at ss
 XPA   seg_a  high_a  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 XNA   seg_a  low_a   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 XPB   seg_b  high_b  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 XNB   seg_b  low_b   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
-* WBL also erases the selected node through its WT in phase 1
+* WBL also erases the selected node through its WT in the precharge step
 XPW   wbl    high_w  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u
 XNW   wbl    low_w   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 

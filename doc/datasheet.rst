@@ -373,8 +373,10 @@ column back at rest), with the RTL sequencer in cosimulation.
 The result latches change first at least 1.25 ns after the rising edge that
 registers them (ff), against 0.5 ns required by the project's capture_margin
 row. The precharge-to-share gap at the timer's pins was 72.6 ps at ff in that
-run, under the plan's budget of 100 ps; the gap elements were lengthened
-afterwards, and the next sign-off run carries the new figure.
+run, under the plan's budget of 100 ps. The gap elements were then
+lengthened, and pattern runs of the same day (`signoff sim
+signoff/domgain.toml pattern --corner tt,ss,ff`) measured 154, 266 and 100 ps,
+with no wrong read and capture margins of 2.02, 2.97 and 1.52 ns.
 
 7 Power
 =======

@@ -154,7 +154,7 @@ stand in signoff/pending.
        1.32 V and VHV 2.43 V.
      - medium
      - All three reference lines erased and shared from dividers at VDD, R23's
-       about 180 fF.
+       about 220 fF.
      - pattern bench at every corner
 
 2 Notes on finding 1

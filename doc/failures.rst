@@ -268,6 +268,30 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    by run_late, after run_n holds it.
 
 7.6 Read longer than the design cycle at ss
-   The read runs 8.6 ns from go to rest at ss, and about 1 ns more from the
-   CLK edge through the sequencer, so a 9 ns period skipped every second read
-   at ss. The rated period is 10 ns; the specification's limit is 12 ns.
+   With the read's share step first lengthened to 2 ns for the reference
+   settling of 7.4, a read ran 10.0 ns from its CLK edge to rest at ss, so a
+   9 ns period skipped every second read (32 wrong reads at ss). With the
+   wide reference write transistor the share step is 0.6 ns again, and a
+   read ends 8.8 ns after its edge at ss. The rated period is 10 ns; the
+   cycle bench passes reads down to 9.75 ns and writes down to 9.0 ns at ss.
+
+7.7 CLK events lost in the Icarus bridge at ff
+   At ff a read ended 4.8 ns after its edge, just before the tester's CLK
+   fell at half the period, and in 27 of 64 reads the bridge then
+   delivered neither that fall nor the next rise, so the access never
+   started. The tester's CLK is now high for 30 % of the period, which keeps
+   its falling edge clear of the column's rest edge at every corner.
+
+7.8 Levels calibrated where the sense amplifier does not see them
+   The allocation was calibrated on each level just before its word line
+   fell, but at the compare the node sits 11 to 33 mV higher (RSL and RWL
+   couple into it in the read), while the references were taken at the
+   compare; L2 kept only 16.5 mV to R23 at tt. Every level is now recorded at
+   the start of the first compare of a read, and the allocation places the
+   levels in that state, with no separate coupling term.
+
+7.9 Pattern too slow for the CI time
+   The whole sign-off took 42 minutes on 8 cores, and three of the four
+   pattern parts spent a quarter of their time writing the previous pass
+   again. Those parts now start with every node at the previous pass's level
+   by initial condition, and each part's processor time is printed by CI.
