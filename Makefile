@@ -91,7 +91,8 @@ leakage: venv
 # budget; parasitics from the column. The levels are placed as the sense
 # amplifier sees them, and make calibrate records them at the first compare
 # of a read, so no separate word-line coupling is added. The loss per read
-# is the disturb budget, above the loss that the disturb bench measures.
+# is the plan's budget; the disturb bench measures a little more at L3, and
+# its reads_carried row checks the reserve against the measured loss.
 RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.0 --reads 600 --disturb-per-read 0.15e-3
 
 allocation: venv

@@ -261,9 +261,9 @@ VDD.
 =========
 
 The table below gives every row of the specification and the project's own
-rows. All figures come from the schematic and were made by one
-`signoff run signoff/domgain.toml` on 22 December 2026 (42 minutes on 8 cores),
-whose table and values signoff leaves in build/signoff/domgain/spec/. The read
+rows. All figures come from the schematic and were made by the CI run
+`bash .ci/run` of 22 December 2026 at 18:05 in a clean clone (33 minutes on
+8 cores), whose table and values signoff leaves in build/signoff/domgain/spec/. The read
 margin is the smallest distance in storage-node volts between a cell and its
 reference at the start of a compare, on the side of the written level.
 
@@ -276,23 +276,23 @@ reference at the start of a compare, on the side of the written level.
      - Conditions
    * - pattern_typical, cells read wrong
      - 0
-     - 0 of 64 reads, margin 49.9 mV
+     - 0 of 64 reads, margin 50.0 mV
      - tt
    * - pattern_corners, cells read wrong
      - 0
-     - 0 at each corner, margins 41.9 (ss), 51.6 (ff), 48.3 (sf), 40.4 mV (fs)
+     - 0 at each corner, margins 42.0 (ss), 51.4 (ff), 47.9 (sf), 40.1 mV (fs)
      - ss, ff, sf, fs
    * - retention_30us, levels read wrong
      - 0
-     - 0 at 1.08 V, margin 51.7 mV; 0 at 1.32 V, margin 58.1 mV
+     - 0 at 1.08 V, margin 50.3 mV; 0 at 1.32 V, margin 57.9 mV
      - ff, 85 C
    * - retention_60us (stretch)
      - 0
-     - 0 at 1.08 V (51.6 mV) and at 1.32 V (57.6 mV)
+     - 0 at 1.08 V (50.3 mV) and at 1.32 V (57.6 mV)
      - ff, 85 C
    * - mismatch_read, levels read wrong
      - 0
-     - 0 in each of 40 samples, margins 40.2 to 47.1 mV
+     - 0 in each of 40 samples, margins 40.3 to 46.5 mV
      - ss, 40 samples
    * - sa_offset_r01, r12, r23, sigma
      - 12 mV
@@ -300,11 +300,11 @@ reference at the start of a compare, on the side of the written level.
      - ss, 40 samples
    * - read_cycle
      - 12 ns
-     - 9.75 ns (9.0 ns failed, 10.5 and 9.75 ns passed)
+     - 10.5 ns (9.0 and 9.75 ns failed)
      - ss
    * - write_cycle
      - 12 ns
-     - 9.0 ns (7.5 and 8.25 ns failed)
+     - 9.75 ns (9.0 ns failed, 10.5 ns passed)
      - ss
    * - power, all rails
      - 40 uW
@@ -316,16 +316,16 @@ reference at the start of a compare, on the side of the written level.
      - tt, 0.96 V
    * - read_disturb (own row), reads of one row carried within 30 us
      - 600 or more
-     - 1536
+     - 1521
      - ff, 85 C, 1.32 V
    * - capture_margin (own row), CLK edge to the first change of a result latch
      - 0.5 ns or more
-     - 1.25 ns (ff) to 2.52 ns (ss)
+     - 1.52 ns (ff) to 2.97 ns (ss)
      - every corner
 
 Each compare has a fixed window set by the access timer. In the 40 mismatch
-samples at ss the slowest decision took 1.24 to 1.32 ns against windows of
-2.10 to 2.24 ns, so every decision came at least 0.89 ns before its window
+samples at ss the slowest decision took 1.24 to 1.33 ns against windows of
+2.09 to 2.23 ns, so every decision came at least 0.89 ns before its window
 closed. In the pattern the slowest decision is 0.63 ns (ff) to 1.29 ns (ss)
 against windows of 1.33 to 2.17 ns. The RSL rise during a compare is at most
 6.4 mV with the other fifteen columns at L3 (levels bench, ss samples). The
@@ -343,12 +343,15 @@ section 6.
 6 Timing
 ========
 
-The rated period is 10 ns. The cycle bench, with the sequencer as cells,
-searches the shortest period at ss with three runs for reads and three for
-writes (9.75 ns and 9.0 ns, section 5); the rows' limit is 12 ns. The table
-below gives, from the pattern runs of the same sign-off run, the time from a
+The rated period is 10 ns, at which the pattern passes at every corner and
+the 40 mismatch samples pass at ss, with the sequencer as RTL. The cycle
+bench, with the sequencer as cells, searches the shortest period at ss with
+three runs each: reads failed at 9.0 and 9.75 ns and passed at 10.5 ns, and
+writes failed at 9.0 ns and passed at 9.75 ns. With the sequencer as cells
+the read at 10 ns itself is therefore not shown; the rows' limit is 12 ns.
+The table below gives, from the pattern runs of section 5, the time from a
 rising CLK edge to the fall of rest (the timer running) and to its rise (the
-column back at rest), with the RTL sequencer in cosimulation.
+column back at rest).
 
 .. list-table::
    :header-rows: 1
@@ -359,24 +362,22 @@ column back at rest), with the RTL sequencer in cosimulation.
      - Read, edge to rest (ns)
    * - tt
      - 0.6
-     - 5.7
-     - 6.2
+     - 6.0
+     - 6.5
    * - ss
      - 0.9
-     - 8.0
-     - 8.8
+     - 8.3
+     - 9.2
    * - ff
      - 0.4
-     - 4.5
-     - 4.8
+     - 4.7
+     - 5.1
 
-The result latches change first at least 1.25 ns after the rising edge that
+The result latches change first at least 1.52 ns after the rising edge that
 registers them (ff), against 0.5 ns required by the project's capture_margin
-row. The precharge-to-share gap at the timer's pins was 72.6 ps at ff in that
-run, under the plan's budget of 100 ps. The gap elements were then
-lengthened, and pattern runs of the same day (`signoff sim
-signoff/domgain.toml pattern --corner tt,ss,ff`) measured 154, 266 and 100 ps,
-with no wrong read and capture margins of 2.02, 2.97 and 1.52 ns.
+row. The gap between a precharge strobe and its share strobe at the timer's
+pins is 100 ps at ff, 154 ps at tt and 266 ps at ss, against the plan's
+budget of 100 ps.
 
 7 Power
 =======
@@ -401,9 +402,9 @@ the plan's budget; the total misses the 40 uW limit.
      - 1.18
      - 0.50
    * - access timer
-     - 0.47
+     - 0.48
      - 0.74
-     - 1.21
+     - 1.22
      - 0.35
    * - control buffers and strobe wiring
      - 0.18
@@ -456,8 +457,8 @@ the plan's budget; the total misses the 40 uW limit.
      - 0.50
      - 0.30
    * - total
-     - 3.80
-     - 3.02
+     - 2.55
+     - 4.27
      - 6.82 (68.2 uW)
      - 3.86 (39 uW)
 
@@ -469,9 +470,9 @@ budgets and are the next work.
 8 Limits of use
 ===============
 
-A row may be read at most 1536 times within any 30 us, measured at ff, 85 C
-and 1.32 V: the disturb bench finds a loss of 0.163 mV a read at L3 and
-0.006 mV at L1, against a reserve of 251 mV for reads that the allocation
+A row may be read at most 1521 times within any 30 us, measured at ff, 85 C
+and 1.32 V: the disturb bench finds a loss of 0.165 mV a read at L3 and
+0.007 mV at L1, against a reserve of 251 mV for reads that the allocation
 keeps at L3 after the 30 us hold. The allocation is made for 600 reads at the
 budget of 0.15 mV. A refresh scheduler must keep every row within that count.
 

@@ -272,8 +272,10 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    settling of 7.4, a read ran 10.0 ns from its CLK edge to rest at ss, so a
    9 ns period skipped every second read (32 wrong reads at ss). With the
    wide reference write transistor the share step is 0.6 ns again, and a
-   read ends 8.8 ns after its edge at ss. The rated period is 10 ns; the
-   cycle bench passes reads down to 9.75 ns and writes down to 9.0 ns at ss.
+   read ends 8.8 ns after its edge at ss. The rated period is 10 ns. With
+   the share gaps later lengthened to 100 ps at ff (9.2 ns edge to rest), the
+   cycle bench passes reads at 10.5 ns (9.75 ns fails) and writes at 9.75 ns
+   at ss, so the 9 ns design cycle is not met; the limit is 12 ns.
 
 7.7 CLK events lost in the Icarus bridge at ff
    At ff a read ended 4.8 ns after its edge, just before the tester's CLK
@@ -295,3 +297,4 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    pattern parts spent a quarter of their time writing the previous pass
    again. Those parts now start with every node at the previous pass's level
    by initial condition, and each part's processor time is printed by CI.
+   The clean-clone CI run then took 33 minutes, still 3 minutes over.

@@ -67,26 +67,26 @@ datasheet, section 2.
 The table lists each row of the specification and the project's own rows with
 its latest figure. Every figure comes from the schematic (no layout is drawn
 yet), with estimated wire loads and the other fifteen columns as row-line
-loads. All were made by one `signoff run signoff/domgain.toml` of
-22 December 2026 (42 minutes on 8 cores), whose table and values signoff leaves
+loads. All were made by the CI run `bash .ci/run` of 22 December 2026 at 18:05 in
+a clean clone (33 minutes on 8 cores), whose table and values signoff leaves
 in build/signoff/domgain/spec/.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 49.9 mV | tt | met |
-| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 40.4 mV (fs) | tt ss ff sf fs | met |
-| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 51.7 mV) and at 1.32 V (58.1 mV) | ff, 85 C | met |
+| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 50.0 mV | tt | met |
+| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 40.1 mV (fs) | tt ss ff sf fs | met |
+| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 50.3 mV) and at 1.32 V (57.9 mV) | ff, 85 C | met |
 | retention_60us (stretch) | 0 | 0 at 1.08 V and at 1.32 V | ff, 85 C | met |
-| mismatch_read: levels read wrong, 40 samples | 0 | 0 in every sample, margins 40.2 to 47.1 mV, slowest decision 1.32 ns in windows of 2.10 ns or more | ss | met |
+| mismatch_read: levels read wrong, 40 samples | 0 | 0 in every sample, margins 40.3 to 46.5 mV, slowest decision 1.33 ns in windows of 2.09 ns or more | ss | met |
 | sa_offset_r01, sigma | 12 mV | 4.80 mV | ss | met |
 | sa_offset_r12, sigma | 12 mV | 1.36 mV | ss | met |
 | sa_offset_r23, sigma | 12 mV | 2.60 mV | ss | met |
-| read_cycle | 12 ns | 9.75 ns | ss | met |
-| write_cycle | 12 ns | 9.0 ns | ss | met |
+| read_cycle | 12 ns | 10.5 ns (9.75 ns failed) | ss | met |
+| write_cycle | 12 ns | 9.75 ns (9.0 ns failed) | ss | met |
 | power, all rails, 20 MHz | 40 uW | 68.2 uW | tt | missed |
 | read_0v96 (stretch) | 0 | 0, margin 39.6 mV | tt, 0.96 V | met |
-| read_disturb (own): reads of one row within 30 us | 600 | 1536 (0.163 mV a read at L3) | ff, 85 C, 1.32 V | met |
-| capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.25 ns | ff (worst) | met |
+| read_disturb (own): reads of one row within 30 us | 600 | 1521 (0.165 mV a read at L3) | ff, 85 C, 1.32 V | met |
+| capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.52 ns | ff (worst) | met |
 | allocation_gain (stretch) | none | not measured, no model yet | ff | open |
 | model_drift | 15 % | not measured, no model yet | | open |
 | sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | not measured, not built yet | | open |
@@ -125,14 +125,13 @@ leakage tables, the levels recorded at tt and the generated allocation
 include. `bash .ci/run` is the CI entry point, and it
 prints each bench's wall time.
 
-The whole sign-off run of 22 December 2026 took 42 minutes on 8 cores of this
-machine (296 minutes of processor time), against the aim of 30 minutes. Its
-longest single runs were the pattern parts, about 26 minutes of wall time each
-with the parts and signoff's own runs outnumbering the cores three to one.
-Since then the pattern parts start from the levels of the previous pass
-instead of writing them, which takes each part from 570 ns to 410 ns of
-simulated time; `bash .ci/run` prints each bench's wall time and each part's
-processor time.
+The CI run of 22 December 2026 at 18:05 took 33 minutes on 8 cores of this
+machine from a clean clone, against the aim of 30 minutes. Signoff's own
+parallel runs and the parallel parts together outnumber the cores about three
+to one, so wall times overstate each run: the longest single ngspice run took
+8.0 minutes of processor time (a retention part, 20.7 minutes of wall time)
+and the pattern parts 6.0 minutes at most. `bash .ci/run` prints each bench's
+wall time and each part's processor time.
 
 ## Layout of the repository
 
