@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test unit signoff venv logic cosim leakage allocation calibrate plots clean
+.PHONY: all pattern test unit signoff venv logic cosim layout leakage allocation calibrate plots clean
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
@@ -70,10 +70,23 @@ logic: build/logic/sequencer.spice $(STIMULI:%=build/stimulus/%.sp)
 cosim: $(RUNS:%=build/cosim/cosim_rtl_%.vvp) $(RUNS:%=build/cosim/cosim_cells_%.vvp)
 
 # ----------------------------------------------------------------------------
+# Layout: the column core's leaf blocks, drawn from their schematics
+# ----------------------------------------------------------------------------
+
+LEAVES := gc_cell dummy_cell ref_cell wwl_driver rwl_driver rsl_driver level_gen ref_gen \
+          bl_precharge sense_amp
+
+$(LEAVES:%=build/gds/%.gds) &: layout/core.py $(LEAVES:%=cells/%.spice) cells/allocation.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
+
+layout: $(LEAVES:%=build/gds/%.gds)
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-pattern: venv logic cosim
+pattern: venv logic cosim layout
 	signoff sim signoff/domgain.toml pattern --corner tt
 
 # The leakage tables and the allocation are committed; these targets remake them.
@@ -103,7 +116,7 @@ allocation: venv
 
 # Records the levels that the present sizes write at tt; the next make
 # allocation trims each size by it.
-calibrate: venv logic cosim
+calibrate: venv logic cosim layout
 	signoff sim signoff/domgain.toml pattern --corner tt
 	$(PYTHON) -m domgain.written build/signoff/domgain.sim.pattern/spec/pattern/tt/command.log \
 	    cells/allocation.spice $(DATA)/written_tt.json
@@ -122,7 +135,7 @@ plots: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv logic cosim
+signoff: venv logic cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
