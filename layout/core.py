@@ -266,7 +266,8 @@ class Row:
         return snap(x + device.w + 1.30 + 2.60)
 
     # tracks, stubs and port labels, once every group is placed
-    def wire(self, first=()):
+    def wire(self, first=(), full=False):
+        self.full = full
         nets = [n for n in first]
         nets += [p for p in self.ports if p not in nets and (p in self.stubs or p in self.points)]
         nets += sorted(n for n in set(self.stubs) | set(self.points) if n not in nets)
@@ -275,6 +276,8 @@ class Row:
         islands = [x + d.w + 1.30 + 0.63 for d, x in self.caps]
         self.right = snap(max([self.x] + islands))
         for k, net in enumerate(nets):
+            if not net:
+                continue
             y = y0 + k * PITCH
             self.track_y[net] = y
             xs = [x for x, _ in self.stubs.get(net, [])] + self.points.get(net, [])
@@ -282,7 +285,7 @@ class Row:
             if x2 - x1 < 0.72:
                 x1, x2 = (x1 + x2) / 2 - 0.36, (x1 + x2) / 2 + 0.36
             # ports span the leaf, so the core can reach them anywhere
-            if net in self.ports:
+            if net in self.ports and self.full:
                 x1, x2 = min(x1, 0.0), max(x2, self.right)
             for x, yb in self.stubs.get(net, []):
                 box(self.cell, self.d, "Metal2", x - STUB / 2, yb - VIA / 2 - ENDCAP,
@@ -326,10 +329,16 @@ class Row:
 # Leaf blocks
 # ----------------------------------------------------------------------------
 
+# A leaf's tracks follow its port order unless first names some ahead; an
+# empty name leaves a free pitch, which keeps two long nets apart.
+
+# ----------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+
 KINDS = ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
 
 
-def leaf(drawing, name, order=(), caps=(), first=()):
+def leaf(drawing, name, order=(), caps=(), first=(), full=False):
     """Groups by device kind in netlist order; order lists the entries
     (NAME or NAME:part) of any group whose placement matters."""
     ports, devices = devices_of(name)
@@ -345,7 +354,7 @@ def leaf(drawing, name, order=(), caps=(), first=()):
     x = 0.0
     for cap in caps:
         x = row.mim(cap, x)
-    row.wire(first)
+    row.wire(first, full)
     return row
 
 
@@ -356,15 +365,15 @@ CELL_TRACKS = ["sn", "vss", "wbl", "rsl", "mid", "rbl", "rwl", "wwl"]
 
 
 def gc_cell(drawing):
-    return leaf(drawing, "gc_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS)
+    return leaf(drawing, "gc_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS, full=True)
 
 
 def ref_cell(drawing):
-    return leaf(drawing, "ref_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS)
+    return leaf(drawing, "ref_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS, full=True)
 
 
 def dummy_cell(drawing):
-    return leaf(drawing, "dummy_cell")
+    return leaf(drawing, "dummy_cell", full=True)
 
 
 def wwl_driver(drawing):
@@ -386,15 +395,22 @@ def bl_precharge(drawing):
 
 
 def sense_amp(drawing):
-    # input and regeneration pairs in common centroid, footer pair side by side
-    ports, devices = devices_of("sense_amp")
-    nmos = [n for n, d in devices.items() if d.model == "sg13_lv_nmos"]
-    pmos = [n for n, d in devices.items() if d.model == "sg13_lv_pmos"]
-    nmos = [n for n in nmos if n not in ("XN", "XNB")]
-    pmos = [n for n in pmos if n not in ("XP", "XPB")]
-    return leaf(drawing, "sense_amp",
-                order=[["XN:a", "XNB:a", "XNB:b", "XN:b"] + nmos,
-                       ["XP:a", "XPB:a", "XPB:b", "XP:b"] + pmos])
+    # Placed by function so that the latch nodes stay short: enable and
+    # footer timing, the input pair between the decision gates and the
+    # footer, the regeneration pair beside it, then the output latch. Both
+    # pairs are in common centroid.
+    return leaf(drawing, "sense_amp", order=[
+        ["XSAEP", "XH1P", "XH2P", "XENP1", "XENP2", "XD1P", "XD2P", "XD3P", "XFAP", "XFBP"],
+        ["XSAEN", "XH1N", "XH2N", "XENN1", "XENN2", "XD1N", "XD2N", "XD3N", "XFAN", "XFBN",
+         "XF", "XFB", "XN:a", "XNB:a", "XNB:b", "XN:b", "XXIN", "XXBIN",
+         "XS1N", "XS2N", "XSB1N", "XSB2N"],
+        ["XXIP", "XXBIP", "XS1P", "XS2P", "XSB1P", "XSB2P",
+         "XRST", "XP:a", "XPB:a", "XPB:b", "XP:b", "XRSTB", "XEQX", "XRIP"],
+        ["XRIN", "XO1NA", "XO1NB", "XO1NC", "XO2NA", "XO2NB",
+         "XO3NA", "XO3NB", "XO3NC", "XO4NA", "XO4NB"],
+        ["XO1PA", "XO1PB", "XO1PC", "XO2PA", "XO2PB",
+         "XO3PA", "XO3PB", "XO3PC", "XO4PA", "XO4PB"]],
+        first=["x", "", "", "xb", "", "rbl", "rblr", "fire"])
 
 
 def level_gen(drawing):
