@@ -176,6 +176,10 @@ class Row:
         self.top = 0.0             # highest strap pad
         self.rails = []            # (net, x0, x1, y, kind)
         self.caps = []             # (device, x)
+        self.drops = {}            # net -> x of a Via3 to a Metal4 line between rows
+        self.gates = {}            # net -> (x, y) of a gate's Metal4 stub
+        self.track_x = {}
+        self.labels = True
         self.points = {}           # net -> x of a via stack up to Metal5
 
     # one group: devices of one kind, on one well and tap rail
@@ -206,10 +210,12 @@ class Row:
         activ = shapes_of(self.d, pcell, "Activ")
         left = min(b.left for b in activ)
         height = max(b.top for b in activ)
+        # a mirrored device takes its gate contact on the left
+        start = self.x + (0.45 if flip else 0.0)
         self.cell.insert(pya.DCellInstArray(pcell.cell_index(),
-                                            pya.DTrans(self.x - left, 0)))
-        strips = [b.moved(self.x - left, 0) for b in shapes_of(self.d, pcell, "Metal1")]
-        polys = [b.moved(self.x - left, 0) for b in shapes_of(self.d, pcell, "GatPoly")]
+                                            pya.DTrans(start - left, 0)))
+        strips = [b.moved(start - left, 0) for b in shapes_of(self.d, pcell, "Metal1")]
+        polys = [b.moved(start - left, 0) for b in shapes_of(self.d, pcell, "GatPoly")]
         drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
         if flip:
             drain, source = source, drain
@@ -222,15 +228,25 @@ class Row:
                 yv = strip.top - 0.145
                 box(self.cell, self.d, "Metal1", xc - 0.105, yv - 0.30, xc + 0.105, yv + 0.145)
                 self.stub(net, xc, yv)
-        # gate strap above the active area, contact right of the last strip
-        xg = strips[-1].center().x + 0.45
+        # gate strap above the active area, contact beside the outer strip
         ys = height + 0.10
-        box(self.cell, self.d, "GatPoly", polys[0].left, ys, xg + 0.15, ys + 0.30)
+        if flip:
+            xg = strips[0].center().x - 0.45
+            box(self.cell, self.d, "GatPoly", xg - 0.15, ys, polys[-1].right, ys + 0.30)
+        else:
+            xg = strips[-1].center().x + 0.45
+            box(self.cell, self.d, "GatPoly", polys[0].left, ys, xg + 0.15, ys + 0.30)
         box(self.cell, self.d, "Cont", xg - 0.08, ys + 0.07, xg + 0.08, ys + 0.23)
         box(self.cell, self.d, "Metal1", xg - 0.145, ys - 0.01, xg + 0.145, ys + 0.31)
-        self.stub(gate, xg, ys + 0.15)
-        self.top = max(self.top, ys + 0.30)
-        self.x = xg + 0.15
+        # gates rise on Metal4, away from the Metal2 of their own drains
+        box(self.cell, self.d, "Via1", xg - VIA / 2, ys + 0.15 - VIA / 2, xg + VIA / 2, ys + 0.15 + VIA / 2)
+        for layer in ("Metal2", "Metal3"):
+            box(self.cell, self.d, layer, xg - 0.13, ys - 0.01, xg + 0.13, ys + 0.55)
+        for layer in ("Via2", "Via3"):
+            box(self.cell, self.d, layer, xg - VIA / 2, ys + 0.40 - VIA / 2, xg + VIA / 2, ys + 0.40 + VIA / 2)
+        self.gates.setdefault(gate, []).append((xg, ys + 0.40))
+        self.top = max(self.top, ys + 0.55)
+        self.x = strips[-1].right + 0.07 if flip else xg + 0.15
 
     def stub(self, net, x, y):
         box(self.cell, self.d, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -260,20 +276,30 @@ class Row:
     # right of the bottom plate
     def mim(self, name, x):
         device = self.devices[name]
-        self.caps.append((device, x))
-        self.points.setdefault(device.nets[1], []).append(snap(x + device.w / 2))
-        self.points.setdefault(device.nets[0], []).append(snap(x + device.w + 1.30))
-        return snap(x + device.w + 1.30 + 2.60)
+        gates = [g for points in self.gates.values() for g, _ in points]
+
+        def clear(x0, step):
+            while any(abs(x0 - g) < 0.65 for g in gates):
+                x0 += step
+            return snap(x0)
+
+        bottom = clear(x + device.w / 2, 0.10)
+        island = clear(x + device.w + 1.30, 0.10)
+        self.caps.append((device, x, island))
+        self.points.setdefault(device.nets[1], []).append(bottom)
+        self.points.setdefault(device.nets[0], []).append(island)
+        return snap(island + 2.60)
 
     # tracks, stubs and port labels, once every group is placed
     def wire(self, first=(), full=False):
         self.full = full
-        nets = [n for n in first]
-        nets += [p for p in self.ports if p not in nets and (p in self.stubs or p in self.points)]
-        nets += sorted(n for n in set(self.stubs) | set(self.points) if n not in nets)
+        here = set(self.stubs) | set(self.points) | set(self.gates)
+        nets = [n for n in first if not n or n in here]
+        nets += [p for p in self.ports if p not in nets and p in here]
+        nets += sorted(n for n in here if n not in nets)
         y0 = self.top + 0.60
         self.track_y = {}
-        islands = [x + d.w + 1.30 + 0.63 for d, x in self.caps]
+        islands = [xi + 0.63 for d, x, xi in self.caps]
         self.right = snap(max([self.x] + islands))
         for k, net in enumerate(nets):
             if not net:
@@ -281,6 +307,7 @@ class Row:
             y = y0 + k * PITCH
             self.track_y[net] = y
             xs = [x for x, _ in self.stubs.get(net, [])] + self.points.get(net, [])
+            xs += self.drops.get(net, []) + [x for x, _ in self.gates.get(net, [])]
             x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             if x2 - x1 < 0.72:
                 x1, x2 = (x1 + x2) / 2 - 0.36, (x1 + x2) / 2 + 0.36
@@ -291,24 +318,31 @@ class Row:
                 box(self.cell, self.d, "Metal2", x - STUB / 2, yb - VIA / 2 - ENDCAP,
                     x + STUB / 2, y + VIA / 2 + ENDCAP)
                 box(self.cell, self.d, "Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            for x, yb in self.gates.get(net, []):
+                box(self.cell, self.d, "Metal4", x - 0.105, yb - VIA / 2 - ENDCAP,
+                    x + 0.105, y + VIA / 2 + ENDCAP)
+                box(self.cell, self.d, "Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            for x in self.drops.get(net, []):
+                box(self.cell, self.d, "Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                box(self.cell, self.d, "Metal4", x - 0.15, y - 0.20, x + 0.15, y + 0.20)
             for x in self.points.get(net, []):
                 box(self.cell, self.d, "Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
                 box(self.cell, self.d, "Metal4", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
                 box(self.cell, self.d, "Via4", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
             box(self.cell, self.d, "Metal3", x1, y - TRACK / 2, x2, y + TRACK / 2)
-            if net in self.ports:
+            self.track_x[net] = (x1, x2)
+            if net in self.ports and self.labels:
                 box(self.cell, self.d, "Metal3.pin", x1, y - TRACK / 2, x2, y + TRACK / 2)
                 self.cell.shapes(self.d.index["Metal3.text"]).insert(
                     pya.DText(net, pya.DTrans(x1 + 0.1, y)))
         self.height = y0 + len(nets) * PITCH
         for net in self.ports:
-            if net not in self.track_y:
+            if net not in self.track_y and self.labels:
                 raise RuntimeError("core.py: port %s of %s is not drawn" % (net, self.cell.name))
-        middle = (self.height - 0.85) / 2 - 0.85 / 2
-        for device, x in self.caps:
-            self.draw_mim(device, x, middle)
+        for device, x, xi in self.caps:
+            self.draw_mim(device, x, xi)
 
-    def draw_mim(self, device, x, middle):
+    def draw_mim(self, device, x, xi):
         top_net, bottom_net = device.nets
         yb, ys = self.track_y[bottom_net], self.track_y[top_net]
         y = snap((yb + ys) / 2 - device.l / 2)
@@ -317,7 +351,6 @@ class Row:
         for yy in (yb, ys):
             if not y - 0.2 < yy < y + device.l + 0.2:
                 raise RuntimeError("core.py: %s does not reach its tracks" % device.name)
-        xi = snap(x + device.w + 1.30)
         box(self.cell, self.d, "Metal5", xi - 0.40, ys - 0.40, xi + 0.40, ys + 0.40)
         box(self.cell, self.d, "TopVia1", xi - 0.21, ys - 0.21, xi + 0.21, ys + 0.21)
         yt = min(max(ys, y + 0.41 + 0.82), y + device.l - 0.41 - 0.82)
@@ -338,10 +371,13 @@ class Row:
 KINDS = ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
 
 
-def leaf(drawing, name, order=(), caps=(), first=(), full=False):
+def leaf(drawing, name, order=(), caps=(), first=(), full=False, rows=None, pairs=()):
     """Groups by device kind in netlist order; order lists the entries
-    (NAME or NAME:part) of any group whose placement matters."""
+    (NAME or NAME:part) of any group whose placement matters. With rows,
+    each item is the order of one row of a folded leaf, bottom first."""
     ports, devices = devices_of(name)
+    if rows:
+        return folded(drawing, name, ports, devices, rows, first, pairs)
     row = Row(drawing, name, ports, devices)
     placed = {entry.split(":")[0].rstrip("~") for group in order for entry in group}
     groups = list(order)
@@ -356,6 +392,89 @@ def leaf(drawing, name, order=(), caps=(), first=(), full=False):
         x = row.mim(cap, x)
     row.wire(first, full)
     return row
+
+
+class Folded:
+    """A leaf of several rows, each in its own subcell, joined by Metal4."""
+
+    def __init__(self, cell, rows, offsets):
+        self.cell, self.rows, self.offsets = cell, rows, offsets
+        self.right = max(row.right for row in rows)
+        self.track_y, self.track_x = {}, {}
+        for row, y0 in zip(rows, offsets):
+            for net, y in row.track_y.items():
+                self.track_y.setdefault(net, y + y0)
+                self.track_x.setdefault(net, row.track_x[net])
+
+
+def folded(drawing, name, ports, devices, orders, first, pairs=()):
+    cell = drawing.layout.create_cell(name)
+    rows = []
+    for k, order in enumerate(orders):
+        row = Row(drawing, "%s_row%d" % (name, k), ports, devices)
+        row.labels = False
+        for names in order:
+            row.group(names)
+        rows.append(row)
+    drawn = {e.split(":")[0].rstrip("~") for order in orders for g in order for e in g}
+    missing = set(devices) - drawn
+    if missing:
+        raise RuntimeError("core.py: %s leaves out %s" % (name, sorted(missing)))
+
+    # nets on more than one row rise to a Metal4 line near their middle
+    def present(r, n):
+        return n in r.stubs or n in r.gates
+
+    shared = sorted(n for n in {n for r in rows for n in list(r.stubs) + list(r.gates)}
+                    if sum(present(r, n) for r in rows) > 1)
+    gate_xs = [x for r in rows for g in r.gates.values() for x, _ in g]
+    lines = {}
+
+    # a differential pair's lines mirror each other about its row's middle
+    for (a, b), row, center in pairs:
+        middle = rows[row].x / 2
+        offset = 2.00
+        while any(abs(middle + sign * offset - g) < 0.60 for g in gate_xs for sign in (-1, 1)):
+            offset += 0.10
+        lines[a], lines[b] = snap(middle - offset), snap(middle + offset)
+        if center:
+            lines[center] = snap(middle)
+    paired = list(lines.values())
+    for net in shared:
+        if net in lines:
+            continue
+        xs = sorted(x for r in rows for x, _ in r.stubs.get(net, []) + r.gates.get(net, []))
+        x = snap(xs[len(xs) // 2])
+        step = 0
+        while (any(abs(x - other) < 1.20 for other in list(lines.values()) + gate_xs)
+               or any(abs(x - other) < 2.40 for other in paired)):
+            step += 1
+            x = snap(xs[len(xs) // 2] + (step // 2 + 1) * 0.40 * (1 if step % 2 else -1))
+        lines[net] = x
+    for net, x in lines.items():
+        for r in rows:
+            if present(r, net):
+                r.drops.setdefault(net, []).append(x)
+    for row in rows:
+        row.wire(first)
+
+    offsets, y = [], 0.0
+    for row in rows:
+        offsets.append(y)
+        cell.insert(pya.DCellInstArray(row.cell.cell_index(), pya.DTrans(0, y)))
+        y += row.height + 2.0
+    leaf = Folded(cell, rows, offsets)
+    for net, x in lines.items():
+        ys = [r.track_y[net] + y0 for r, y0 in zip(rows, offsets) if net in r.track_y]
+        box(cell, drawing, "Metal4", x - 0.15, min(ys) - 0.20, x + 0.15, max(ys) + 0.20)
+    for net in ports:
+        if net not in leaf.track_y:
+            raise RuntimeError("core.py: port %s of %s is not drawn" % (net, name))
+        x1, x2 = leaf.track_x[net]
+        y = leaf.track_y[net]
+        box(cell, drawing, "Metal3.pin", x1, y - TRACK / 2, x2, y + TRACK / 2)
+        cell.shapes(drawing.index["Metal3.text"]).insert(pya.DText(net, pya.DTrans(x1 + 0.1, y)))
+    return leaf
 
 
 # SN's stubs are short and away from the word-line stub, and its track lies
@@ -389,28 +508,28 @@ def rsl_driver(drawing):
 
 
 def bl_precharge(drawing):
-    # precharge pair in common centroid, equaliser between
+    # precharge pair in common centroid, equaliser between, and the strobe's
+    # track between the two lines so that it kicks both alike
     return leaf(drawing, "bl_precharge",
-                order=[["XPRE:a", "XPRER:a", "XEQ", "XPRER:b", "XPRE:b"]])
+                order=[["XPRE:a", "XPRER:a", "XEQ", "XPRER:b~", "XPRE:b~"]],
+                first=["rbl", "pch", "rblr"])
 
 
 def sense_amp(drawing):
-    # Placed by function so that the latch nodes stay short: enable and
-    # footer timing, the input pair between the decision gates and the
-    # footer, the regeneration pair beside it, then the output latch. Both
-    # pairs are in common centroid.
-    return leaf(drawing, "sense_amp", order=[
-        ["XSAEP", "XH1P", "XH2P", "XENP1", "XENP2", "XD1P", "XD2P", "XD3P", "XFAP", "XFBP"],
-        ["XSAEN", "XH1N", "XH2N", "XENN1", "XENN2", "XD1N", "XD2N", "XD3N", "XFAN", "XFBN",
-         "XF", "XFB", "XN:a", "XNB:a", "XNB:b", "XN:b", "XXIN", "XXBIN",
-         "XS1N", "XS2N", "XSB1N", "XSB2N"],
-        ["XXIP", "XXBIP", "XS1P", "XS2P", "XSB1P", "XSB2P",
-         "XRST", "XP:a", "XPB:a", "XPB:b", "XP:b", "XRSTB", "XEQX", "XRIP"],
-        ["XRIN", "XO1NA", "XO1NB", "XO1NC", "XO2NA", "XO2NB",
-         "XO3NA", "XO3NB", "XO3NC", "XO4NA", "XO4NB"],
-        ["XO1PA", "XO1PB", "XO1PC", "XO2PA", "XO2PB",
-         "XO3PA", "XO3PB", "XO3PC", "XO4PA", "XO4PB"]],
-        first=["x", "", "", "xb", "", "rbl", "rblr", "fire"])
+    # Three rows, so that the timing chain and the latch nodes stay short:
+    # enable and footer timing below, the latch with its input and
+    # regeneration pairs in common centroid in the middle, the decision
+    # gates and the output latch on top.
+    return leaf(drawing, "sense_amp", rows=[
+        [["XSAEP", "XENP1", "XENP2", "XD1P", "XFAP", "XFBP"],
+         ["XFBN", "XFAN", "XD1N", "XENN2", "XENN1", "XSAEN"]],
+        [["XF", "XN:a", "XNB:a", "XNB:b~", "XN:b~", "XFB~"],
+         ["XRST", "XP:a", "XPB:a", "XEQX", "XPB:b~", "XP:b~", "XRSTB~"]],
+        [["XSB2P", "XSB1P", "XXIP", "XRIP", "XXBIP~", "XS1P~", "XS2P~"],
+         ["XSB2N", "XSB1N", "XXIN", "XRIN", "XXBIN~", "XS1N~", "XS2N~"],
+         ["XO1NA", "XO1NB", "XO1NC", "XO2NA", "XO2NB", "XO3NA", "XO3NB", "XO3NC", "XO4NA", "XO4NB"],
+         ["XO1PA", "XO1PB", "XO1PC", "XO2PA", "XO2PB", "XO3PA", "XO3PB", "XO3PC", "XO4PA", "XO4PB"]]],
+        first=["", "x", "", "xb", "", "rbl", "fire", "rblr", ""], pairs=[(("x", "xb"), 1, "en")])
 
 
 def level_gen(drawing):
