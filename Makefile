@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test unit signoff venv logic cosim leakage allocation calibrate plots clean
+.PHONY: all pattern test unit signoff venv logic cosim leakage allocation calibrate plots crossings clean
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
@@ -114,6 +114,25 @@ plots: venv
 	$(PYTHON) -m domgain.plots --leakage $(DATA)/leakage_ff_1v32.json \
 	    --allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json $(RULES) \
 	    --pattern-run build/signoff/domgain/spec/pattern/tt/part0 --output doc
+
+# ----------------------------------------------------------------------------
+# Crossings, run by hand and not by make test
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners that the supply and passive
+# ranges cross. Use make -j2 at most, as each run is one ngspice process.
+CROSSINGS        := ss_hv ff_low ss_bcs ff_wcs
+CROSSING_BENCHES := drivers timer wwl_startup sense_dev cell_read levels
+
+define crossing_run
+.PHONY: crossing_$(1)_$(2)
+crossing_$(1)_$(2): venv logic cosim
+	signoff sim benches/crossings.toml $(1) --corner $(2) --out build/crossings/$(1)_$(2)
+endef
+
+$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(corner)))))
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=crossing_$(bench)_%))
 
 # ----------------------------------------------------------------------------
 # Tests
