@@ -57,8 +57,9 @@ vi_pch    vdd      vdd_pch    0
 vsel_in   sel_in   vss  pwl(0 0 {t_sel} 0 {t_sel+edge} {vdd})
 vwwl_in   wwl_in   vss  pwl(0 0 {t_wwl} 0 {t_wwl+edge} {vdd} {t_wwl+w_wwl} {vdd} {t_wwl+w_wwl+edge} 0)
 vrwl_in   rwl_in   vss  pwl(0 0 {t_rwl} 0 {t_rwl+edge} {vdd} {t_rwl+w_rwl} {vdd} {t_rwl+w_rwl+edge} 0)
-vrsl_in   rsl_in   vss  pwl(0 0 {ramp} {vdd} {t_wsl} {vdd} {t_wsl+edge} 0 {t_wsl_end} 0 {t_wsl_end+edge} {vdd}
-+                           {t_rsl} {vdd} {t_rsl+edge} 0 {t_rsl_end} 0 {t_rsl_end+edge} {vdd})
+vrsl_in   rsl_in   vss  pwl(0 0 {t_wsl} 0 {t_wsl+edge} {vdd} {t_wsl_end} {vdd} {t_wsl_end+edge} 0
++                           {t_rsl} 0 {t_rsl+edge} {vdd} {t_rsl_end} {vdd} {t_rsl_end+edge} 0)
+vrslr_in  rslr_in  vss  pwl(0 0 {t_rsl} 0 {t_rsl+edge} {vdd} {t_rsl_end} {vdd} {t_rsl_end+edge} 0)
 vref_in   ref_in   vss  pwl(0 0 {t_ref} 0 {t_ref+edge} {vdd} {t_ref+w_wwl} {vdd} {t_ref+w_wwl+edge} 0)
 vpch_in   pch_in   vss  pwl(0 0 {ramp} {vdd} {t_pch} {vdd} {t_pch+edge} 0 {t_rwl+w_rwl+0.5n} 0 {t_rwl+w_rwl+0.5n+edge} {vdd})
 
@@ -95,9 +96,10 @@ xsel1    sel1     sel_in    vdd  vss  sg13g2_buf_2
 xwe1     wwl_en1  wwl_in    vdd  vss  sg13g2_buf_2
 xre1     rwl_en1  rwl_in    vdd  vss  sg13g2_buf_2
 xse1     rsl_en1  rsl_in    vdd  vss  sg13g2_buf_2
+xsr1     rsl_r1   rslr_in   vdd  vss  sg13g2_buf_2
 xwwl1    sel1  wwl_en1  wwl1  vdd_wwl1  vhv_wwl1  vss  wwl_driver
 xrwl1    sel1  rwl_en1  rwl1  vdd_rwl1  vss  rwl_driver
-xrsl1    sel1  rsl_en1  rsl1_0  vdd_rsl1  vss  rsl_driver
+xrsl1    sel1  rsl_en1  rsl_r1  rsl1_0  vdd_rsl1  vss  rsl_driver
 xwwlw1   wwl1  vss  cparasitic  c=23f
 xrwlw1   rwl1  vss  cparasitic  c=23f
 xcol1_15  wwl1  wblh  rwl1  rsl1_0   rsl1_1   pch  vdd_pch  vss  read_column
@@ -122,9 +124,10 @@ xsel2    sel2     sel_in    vdd  vss  sg13g2_buf_2
 xwe2     wwl_en2  wwl_in    vdd  vss  sg13g2_buf_2
 xre2     rwl_en2  rwl_in    vdd  vss  sg13g2_buf_2
 xse2     rsl_en2  rsl_in    vdd  vss  sg13g2_buf_2
+xsr2     rsl_r2   rslr_in   vdd  vss  sg13g2_buf_2
 xwwl2    sel2  wwl_en2  wwl2  vdd_wwl2  vhv_wwl2  vss  wwl_driver
 xrwl2    sel2  rwl_en2  rwl2  vdd_rwl2  vss  rwl_driver
-xrsl2    sel2  rsl_en2  rsl2_0  vdd_rsl2  vss  rsl_driver
+xrsl2    sel2  rsl_en2  rsl_r2  rsl2_0  vdd_rsl2  vss  rsl_driver
 xwwlw2   wwl2  vss  cparasitic  c=23f
 xrwlw2   rwl2  vss  cparasitic  c=23f
 xcol2_15  wwl2  wbll  rwl2  rsl2_0   rsl2_1   pch  vdd_pch  vss  read_column
@@ -236,8 +239,8 @@ let rwl_edge_ns  = (t_rwl_90 - t_rwl_10)*1e9
 let rwl_fall_ns  = (t_rwl_lo - t_rwl_dn)*1e9
 
 * read source line, far end, read access
-meas tran t_rsl_dn   when v(rsl_en1)=$&vdd_half fall=1 td=312n
-meas tran t_rsl_up   when v(rsl_en1)=$&vdd_half rise=1 td=312n
+meas tran t_rsl_dn   when v(rsl_en1)=$&vdd_half rise=1 td=312n
+meas tran t_rsl_up   when v(rsl_en1)=$&vdd_half fall=1 td=312n
 meas tran t_rsl_lo   when v(rsl1_16)=$&vdd_lo fall=1 td=312n
 meas tran t_rsl_hi   when v(rsl1_16)=$&vdd_hi rise=1 td=320n
 let rsl_fall_ns = (t_rsl_lo - t_rsl_dn)*1e9

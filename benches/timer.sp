@@ -144,14 +144,14 @@ xp15 0 rblr pch_b 0 dummy_cell
 * ----------------------------------------------------------------------------
 
 .control
-save go write_en margin_en rest bit1 bit0 wwl_en rsl_w rsl_r rwl_en ref_en0
+save go write_en margin_en rest bit1 bit0 wwl_en rsl_en rsl_r rwl_en ref_en0
 + ref_en1 ref_en2 pch_w share_w clear_w pch_r share_r pch_b sae out outb rbl
 + rblr rsl rwl rwlr0 rwlr1 rwlr2 vvdd#branch vdrive#branch vtimer#branch
 tran 20p 80n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata timer.dat go write_en margin_en rest bit1 bit0 wwl_en rsl_w rsl_r rwl_en
+wrdata timer.dat go write_en margin_en rest bit1 bit0 wwl_en rsl_en rsl_r rwl_en
 + ref_en0 ref_en1 ref_en2 pch_w share_w clear_w pch_r share_r pch_b sae out
 + outb rbl rblr rsl rwl rwlr0 rwlr1 rwlr2 vvdd#branch vdrive#branch vtimer#branch
 .endc
