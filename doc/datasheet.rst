@@ -340,6 +340,183 @@ section 6.
    read-state level; the references are shared in every read and erased at
    rest.
 
+5.1 Crossings
+-------------
+
+The corners of section 5 pair each process corner with one end of the supply
+range and with its own passive corner. The ranges of the specification also
+allow the crossed cases below, in which each block's shortest testbench was
+run once outside CI (configuration benches/crossings.toml, target
+`make crossings`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - VDD (V)
+     - VHV (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - ss_hv
+     - ss
+     - 1.32
+     - 2.43
+     - -20
+     - wcs
+   * - ff_low
+     - ff
+     - 1.08
+     - 2.97
+     - 85
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08
+     - 2.43
+     - -20
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 2.97
+     - 85
+     - wcs
+
+The level generators, reference generators, bitline precharge, reference
+cells and dummy cells work only in the column, so the levels bench stands
+for them. The table below gives the main figures of the 24 runs. All come
+from the schematic and were made by `make -j2 crossings` on 22 December 2026
+at commit a911f95 (8.5 minutes of processor time; the longest run, levels at
+ff_wcs, took 1.5 minutes). The timer figures were taken from the bench's
+waveforms, since it prints none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench (blocks), figure
+     - ss_hv
+     - ff_low
+     - ss_bcs
+     - ff_wcs
+   * - drivers (wwl_driver, rwl_driver, rsl_driver): WWL strobe to 90 % of
+       VHV (ns)
+     - 1.28
+     - 1.06
+     - 1.40
+     - 0.99
+   * - drivers: RWL strobe to 90 % of VDD (ns)
+     - 0.20
+     - 0.21
+     - 0.31
+     - 0.16
+   * - drivers: RSL strobe to 10 % of VDD at the far end (ns)
+     - 0.22
+     - 0.24
+     - 0.37
+     - 0.17
+   * - drivers: RSL rise over the first 0.5 ns of a compare, 15 columns at
+       L3 (mV)
+     - 8.5
+     - 9.5
+     - 7.2
+     - 12.3
+   * - drivers: largest voltage on an hv device (V)
+     - 2.77
+     - 3.27
+     - 2.78
+     - 3.27
+   * - timer (access_timer): four reads of L3 and a margin read
+     - 11, 1
+     - 11, 1
+     - 11, 1
+     - 11, 1
+   * - timer: go to rest of the longest read, 9 ns period (ns)
+     - 6.95
+     - 6.18
+     - 8.15
+     - 6.23
+   * - timer: shortest precharge-to-share gap (ps)
+     - 170
+     - 135
+     - 238
+     - 106
+   * - wwl_startup (wwl_driver): highest WWL once both supplies are up
+     - 10 pV
+     - 66 nV
+     - 10 pV
+     - 66 nV
+   * - sense_dev (sense_amp, bl_precharge): wrong compares, reset errors,
+       both outputs set
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - sense_dev: slowest settling (ns)
+     - 0.89
+     - 1.01
+     - 1.40
+     - 0.75
+   * - cell_read (gc_cell): SN at 6.5 uA of read current (V)
+     - 0.488
+     - 0.339
+     - 0.496
+     - 0.331
+   * - cell_read: read current at SN 1.08 V (uA)
+     - 145
+     - 114
+     - 105
+     - 148
+   * - levels (column): levels read wrong, of 4
+     - 0
+     - 0
+     - 1
+     - 0
+   * - levels: read margin (mV)
+     - 66.9
+     - 47.8
+     - 38.9
+     - 53.0
+   * - levels: slowest decision (ns)
+     - 0.79
+     - 0.86
+     - 1.28
+     - 0.63
+   * - Result
+     - met
+     - met
+     - not met (levels)
+     - met
+
+Each figure is judged by its testbench's own meaning. The reads return the
+level written, the strobes reach their rails within their steps, the timer
+returns to rest before the next go, and its gaps keep the plan's budget of
+100 ps. The word lines stay below 1 uV once both supplies are up, and the
+sensing floor stays at or below the 0.4975 V on which the allocation is
+based. The hv devices see 3.27 V at ff_low and ff_wcs, the same as at the
+ff corner (drivers bench at ff, same commit), for 1.7 and 1.2 ns of the run
+above 3.0 V. This is the shifter transient of domgain design failures,
+section 3.3, which is still open.
+
+The written levels and references scale with VDD. At the first compare of a
+read, L1, L2 and the three references lie within 14 mV of their targets of
+section 4 at every crossing. L3 is furthest from its target at ss_hv, where
+it reads 1.228 V (0.930 of VDD, 92 mV low), because a VHV of 2.43 V leaves
+the ss write transistor little overdrive above a 1.32 V write bitline at
+-20 C. It still lies 154 mV above R23.
+
+At ss_bcs the levels bench read L1 as 00, although every compare decided on
+the correct side. The second compare, against R01, decided 1.25 ns after it
+started, and bit 0's result latch in the timer closed 1.30 ns after the
+start. That window is the timer's compare-2 delay element, whose poly
+resistor and MIM capacitor make it 22 % shorter at bcs (1.54 ns against
+1.96 ns at ss), while the sense amplifier keeps the speed of ss transistors.
+These window figures come from the same levels deck run again at ss_bcs and
+at ss with the timer's inner nodes saved. The decision leads given in
+section 5 are taken to the rise of the bitline precharge, which comes
+1.27 ns after bit 0's latch closes, so they do not show this race. The failure, its cause and the proposed fix are given
+in domgain design failures, section 7.10, and the read at ss_bcs is open.
+
 6 Timing
 ========
 

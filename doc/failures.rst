@@ -225,6 +225,24 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    times the longest loaded run here (90 minutes for pattern and retention,
    120 for the cycle search, whose ten runs go two at a time).
 
+6.9 Block testbenches behind the rebuilt row drivers
+   The drivers and timer benches, which no row runs, no longer matched the
+   cells: the drivers bench gave rsl_driver five ports with an active-low
+   strobe, and the timer bench saved a net rsl_w that the timer no longer
+   has. Both benches stopped with an ngspice error at every corner. The
+   drivers bench now drives strobe and strobe_r high for a read and strobe
+   alone for a write, as the timer does, and the timer bench saves rsl_en.
+
+6.10 Offset bench aborted at ss and 1.32 V
+   At ss, -20 C, 1.32 V and VHV 2.43 V one of the 24 transients of the
+   offset search (R23, fourth step) stopped at 3.78 ns with "timestep too
+   small" at the inner node of the precharge strobe's kit buffer, so the run
+   is void. The bench runs at reltol 1e-4 for its 0.25 mV search, and the
+   kit buffer's fast edge then needs steps below ngspice's floor. The
+   offset row is specified at ss and 1.08 V only, where the search
+   completes. Fix: pending; a retry of a failed step with a smaller
+   largest step, or a slower edge on the strobe sources, are the options.
+
 7 One-period column and access timer
 ====================================
 
@@ -298,3 +316,21 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    again. Those parts now start with every node at the previous pass's level
    by initial condition, and each part's processor time is printed by CI.
    The clean-clone CI run then took 33 minutes, still 3 minutes over.
+
+7.10 Bit 0 lost at ss with the passives at bcs
+   At ss, -20 C and 1.08 V with the resistors and capacitors at bcs, the
+   levels bench read L1 as 00 with every compare on the right side. The
+   second compare, against R01, decided 1.25 ns after it started, but the
+   timer closed bit 0's result latch 1.30 ns after the start, when the latch
+   node had reached only 0.38 V. That window is the compare-2 delay element,
+   a rppd resistor into a MIM capacitor, which is 22 % shorter with bcs
+   passives (1.54 ns against 1.96 ns at ss), while the sense amplifier keeps
+   the speed of ss transistors near the sensing floor. The column post did
+   not see it, because it ends compare 2 where the precharge rises, about
+   1.2 ns after the latch has closed. Fix: pending. Ending window2 with
+   run_n instead of step5 keeps bit 0's latch open until the access ends
+   without lengthening the read; in a copy of the netlist this gave a
+   1.86 ns window, a 0.30 ns lead of the decision and no wrong read at
+   ss_bcs, and at ff_wcs the latch still closed 0.4 ns before the sense
+   output cleared. The lead at ss_bcs is thin against mismatch, so a longer
+   compare-2 element may be needed as well.
