@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test unit signoff venv logic cosim layout leakage allocation calibrate plots clean
+.PHONY: all pattern test unit signoff venv logic cosim layout wires core-plot leakage allocation calibrate plots clean
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
@@ -76,11 +76,23 @@ cosim: $(RUNS:%=build/cosim/cosim_rtl_%.vvp) $(RUNS:%=build/cosim/cosim_cells_%.
 LEAVES := gc_cell dummy_cell ref_cell wwl_driver rwl_driver rsl_driver level_gen ref_gen \
           bl_precharge sense_amp
 
-$(LEAVES:%=build/gds/%.gds) &: layout/core.py $(LEAVES:%=cells/%.spice) cells/allocation.spice
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
+CORE     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
 
-layout: $(LEAVES:%=build/gds/%.gds)
+$(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds &: layout/core.py $(LEAVES:%=cells/%.spice) \
+        cells/column_core.spice cells/allocation.spice
+	mkdir -p build/gds
+	$(CORE)
+
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds
+
+# The core's wire loads are committed; this target remakes them.
+wires:
+	mkdir -p build/gds
+	$(CORE) -rd wires=cells/core_wires.spice
+
+core-plot:
+	mkdir -p build/gds doc
+	$(CORE) -rd png=doc/column_core.png
 
 # ----------------------------------------------------------------------------
 # Benches

@@ -34,6 +34,8 @@ LAYERS = {
     "TopVia1":   (125, 0), "TopMetal1": (126, 0),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "Metal1.pin": (8, 2),  "Metal1.text": (8, 25),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
 }
 
 VIA = 0.19            # Via1 to Via4
@@ -272,7 +274,7 @@ class Row:
         nets += [p for p in self.ports if p not in nets and (p in self.stubs or p in self.points)]
         nets += sorted(n for n in set(self.stubs) | set(self.points) if n not in nets)
         y0 = self.top + 0.60
-        self.track_y = {}
+        self.track_y, self.track_x = {}, {}
         islands = [x + d.w + 1.30 + 0.63 for d, x in self.caps]
         self.right = snap(max([self.x] + islands))
         for k, net in enumerate(nets):
@@ -287,6 +289,7 @@ class Row:
             # ports span the leaf, so the core can reach them anywhere
             if net in self.ports and self.full:
                 x1, x2 = min(x1, 0.0), max(x2, self.right)
+            self.track_x[net] = (snap(x1), snap(x2))
             for x, yb in self.stubs.get(net, []):
                 box(self.cell, self.d, "Metal2", x - STUB / 2, yb - VIA / 2 - ENDCAP,
                     x + STUB / 2, y + VIA / 2 + ENDCAP)
@@ -427,25 +430,598 @@ LEAVES = [gc_cell, ref_cell, dummy_cell, wwl_driver, rwl_driver, rsl_driver,
 
 
 # ----------------------------------------------------------------------------
+# Column core
+# ----------------------------------------------------------------------------
+
+# Metal5 is kept off the MIM leaves, whose bottom plates are Metal5, and
+# Metal4 keeps clear of their via pads.
+
+DATA_ROWS = 16
+REF_ROWS = 3
+MACRO_COLUMNS = 15    # further columns on a row line
+END = VIA / 2 + ENDCAP  # line past a via centre at its end
+PAD = 0.40            # Metal4 pad of a via stack
+SPACE = 0.21          # Metal3 to Metal5
+CLEAR = 0.62          # Metal4 pads and lines, centre to centre
+SHIELD = 0.50         # read bitline to its vss shields
+PAIR = 1.00           # read bitlines to their centre in the periphery
+ROW_GAP = 0.60
+
+PORT_PINS = {"pch_w": "pch", "share_w": "share", "clear_w": "clear",
+             "pch_r": "pch", "share_r": "share", "margin_en": "force"}
+
+
+class Placed:
+    """One leaf instance of the core."""
+
+    def __init__(self, core, row, x, y, mirror=False):
+        self.row, self.x0, self.y0, self.mirror = row, snap(x), snap(y), mirror
+        self.trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, self.x0, self.y0)
+        core.cell.insert(pya.DCellInstArray(row.cell.cell_index(), self.trans))
+        for pad in shapes_of(core.d, row.cell, "Metal4"):
+            core.metal4.append((None, pad.transformed(self.trans)))
+
+    def x(self, local):
+        return snap(self.x0 - local if self.mirror else self.x0 + local)
+
+    def y(self, net):
+        return snap(self.y0 + self.row.track_y[net])
+
+    def span(self, net):
+        ends = [self.x(x) for x in self.row.track_x[net]]
+        return min(ends), max(ends)
+
+
+def overlap(*spans):
+    return max(s[0] for s in spans), min(s[1] for s in spans)
+
+
+def middle(span):
+    return snap((span[0] + span[1]) / 2)
+
+
+def pick(span, taken, prefer=None, width=0.0, gap=CLEAR):
+    """First x in span, nearest prefer, at gap from every taken x."""
+    x1, x2 = span[0] + END + width, span[1] - END - width
+    count = int((x2 - x1) / 0.005) + 1
+    xs = [snap(x1 + k * 0.005) for k in range(count)]
+    if prefer is not None:
+        xs.sort(key=lambda x: abs(x - prefer))
+    for x in xs:
+        if all(abs(x - t) >= gap + width for t in taken):
+            return x
+    raise RuntimeError("core.py: no room for a line in %.2f to %.2f" % span)
+
+
+class Core:
+    """Top cell: instances, wiring drawn per net, port labels."""
+
+    def __init__(self, drawing, rows):
+        self.d, self.rows = drawing, rows
+        self.cell = drawing.layout.create_cell("column_core")
+        self.wires = {}            # (net, layer) -> boxes
+        self.metal4 = []           # (net, box), leaf pads with net None
+        self.labels = {}
+
+    def place(self, name, x, y, mirror=False):
+        return Placed(self, self.rows[name], x, y, mirror)
+
+    def rect(self, net, layer, x1, y1, x2, y2):
+        box(self.cell, self.d, layer, x1, y1, x2, y2)
+        shape = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.wires.setdefault((net, layer), []).append(shape)
+        if layer == "Metal4":
+            self.metal4.append((net, shape))
+
+    def hline(self, net, layer, x1, x2, y):
+        self.rect(net, layer, min(x1, x2) - END, y - TRACK / 2, max(x1, x2) + END, y + TRACK / 2)
+
+    def vline(self, net, layer, x, y1, y2):
+        self.rect(net, layer, x - TRACK / 2, min(y1, y2) - END, x + TRACK / 2, max(y1, y2) + END)
+
+    def via(self, layer, x, y):
+        box(self.cell, self.d, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def stack(self, net, x, y, vias=("Via3", "Via4")):
+        self.rect(net, "Metal4", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        for layer in vias:
+            self.via(layer, x, y)
+
+    def tap(self, placed, pin, x):
+        x1, x2 = placed.span(pin)
+        if not x1 + END - 1e-6 <= x <= x2 - END + 1e-6:
+            raise RuntimeError("core.py: %.3f misses %s of %s" % (x, pin, placed.row.cell.name))
+        self.via("Via3", x, placed.y(pin))
+
+    def column(self, net, x, taps, ends=()):
+        """Vertical Metal4 line with a via onto each (leaf, pin)."""
+        for placed, pin in taps:
+            self.tap(placed, pin, x)
+        ys = [placed.y(pin) for placed, pin in taps] + list(ends)
+        self.vline(net, "Metal4", x, min(ys), max(ys))
+        return min(ys), max(ys)
+
+    def free(self, net, shape):
+        grown = shape.enlarged(SPACE - 0.001, SPACE - 0.001)
+        return all(other == net or not grown.overlaps(b) for other, b in self.metal4)
+
+    def drop(self, net, placed, pin, top, prefer):
+        """Metal4 line from a leaf's track up to a strap at top."""
+        x1, x2 = placed.span(pin)
+        y = placed.y(pin)
+        for x in sorted((snap(x1 + END + k * 0.005) for k in range(int((x2 - x1 - 2 * END) / 0.005) + 1)),
+                        key=lambda x: abs(x - prefer)):
+            if self.free(net, pya.DBox(x - TRACK / 2, y - END, x + TRACK / 2, top + END)):
+                self.column(net, x, [(placed, pin)], [top])
+                self.via("Via4", x, top)
+                return x
+        raise RuntimeError("core.py: no room to reach %s of %s" % (pin, placed.row.cell.name))
+
+    def port(self, net, placed, pin):
+        """Metal4 pad with its label on a leaf's port track."""
+        x1, x2 = placed.span(pin)
+        y = placed.y(pin)
+        for k in range(int((x2 - x1 - 2 * END) / 0.005) + 1):
+            x = snap(x1 + END + k * 0.005)
+            if self.free(net, pya.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)):
+                self.stack(net, x, y, ("Via3",))
+                self.label(net, "Metal4", x, y)
+                return
+        raise RuntimeError("core.py: no room for the port %s" % net)
+
+    def label(self, net, layer, x, y):
+        if net in self.labels:
+            return
+        self.labels[net] = (layer, x, y)
+        box(self.cell, self.d, layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(self.d.index[layer + ".text"]).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+def core_ports():
+    text = open(os.path.join(ROOT, "cells", "column_core.spice")).read().replace("\n+", " ")
+    return re.search(r"^\.subckt\s+column_core\s+(.*)$", text, re.M).group(1).split()
+
+
+def assemble(drawing, rows):
+    core = Core(drawing, rows)
+    gc, dummy, ref = rows["gc_cell"], rows["dummy_cell"], rows["ref_cell"]
+    wwl, rwl, rsl = rows["wwl_driver"], rows["rwl_driver"], rows["rsl_driver"]
+    pre, sa = rows["bl_precharge"], rows["sense_amp"]
+    level, refgen = rows["level_gen"], rows["ref_gen"]
+
+    def bb(row):
+        return row.cell.dbbox()
+
+    def ty(row, net):
+        return row.track_y[net]
+
+    def local(row, net, shift=0.0):
+        return tuple(x + shift for x in row.track_x[net])
+
+    # leaf heights in a row, so that row lines meet the cell's own tracks
+    dy = {"gc": 0.0, "dummy": ty(gc, "rwl") - ty(dummy, "rwl"),
+          "rsl": ty(gc, "rsl") - ty(rsl, "rsl"), "rwl": ty(gc, "rwl") - ty(rwl, "rwl"),
+          "ref": 0.0, "ref_dummy": ty(ref, "rwl") - ty(dummy, "rwl"),
+          "ref_rwl": ty(ref, "rwl") - ty(rwl, "rwl")}
+    y_sel = dy["rsl"] + ty(rsl, "sel")
+    dy["wwl"] = y_sel - ty(wwl, "sel")
+    y_wwl, y_rwl = ty(gc, "wwl"), ty(gc, "rwl")
+    y_wwlr = ty(ref, "wwl")
+    if min(abs(y_sel - y_wwl), abs(y_sel - y_rwl)) < PITCH - 1e-6:
+        raise RuntimeError("core.py: the select line meets a word line")
+
+    # columns, left to right
+    x_wwl = -bb(wwl).left
+    x_jog = x_wwl + bb(wwl).right + 0.5
+    x_rwl = x_jog + 0.5 - bb(rwl).left
+    x_up = x_rwl + bb(rwl).right + 0.5
+    x_rsl = x_up + 0.8 - bb(rsl).left
+    x_rwl_down = x_rsl + bb(rsl).right + 0.6
+    x_wwl_down = x_rwl_down + CLEAR
+    x_gc = x_wwl_down + 0.36 - bb(gc).left
+    ref_dummy = gc.right - dummy.right        # reference row dummy, in the cell column
+    x_wwlr = x_gc + max(bb(gc).right, ref_dummy + bb(dummy).right) + 0.36
+    x_dum = x_wwlr + 0.36 + max(-bb(ref).left, -bb(dummy).left)
+
+    # row pitch
+    extents = [(bb(wwl), dy["wwl"]), (bb(rwl), dy["rwl"]), (bb(rsl), dy["rsl"]),
+               (bb(gc), dy["gc"]), (bb(dummy), dy["dummy"]), (bb(rwl), dy["ref_rwl"]),
+               (bb(ref), dy["ref"]), (bb(dummy), dy["ref_dummy"])]
+    low = min(b.bottom + d for b, d in extents)
+    high = max(b.top + d for b, d in extents)
+    pitch = snap(high - low + ROW_GAP)
+
+    # ------------------------------------------------------------------
+    # Leaves
+    # ------------------------------------------------------------------
+
+    ref_rows, data_rows = [], []
+    for r in range(REF_ROWS + DATA_ROWS):
+        y = r * pitch
+        row = {"rwl": core.place("rwl_driver", x_rwl, y + (dy["ref_rwl"] if r < REF_ROWS else dy["rwl"]))}
+        if r < REF_ROWS:
+            row["cell"] = core.place("ref_cell", x_dum, y + dy["ref"])
+            row["dummy"] = core.place("dummy_cell", x_gc + ref_dummy, y + dy["ref_dummy"])
+            if r == REF_ROWS - 1:
+                row["wwl"] = core.place("wwl_driver", x_wwl, y + dy["wwl"])
+            ref_rows.append(row)
+        else:
+            row["wwl"] = core.place("wwl_driver", x_wwl, y + dy["wwl"])
+            row["rsl"] = core.place("rsl_driver", x_rsl, y + dy["rsl"])
+            row["cell"] = core.place("gc_cell", x_gc, y + dy["gc"])
+            row["dummy"] = core.place("dummy_cell", x_dum, y + dy["dummy"])
+            data_rows.append(row)
+        row["y"] = y
+    xwwlr = ref_rows[-1]["wwl"]
+
+    # ------------------------------------------------------------------
+    # Column lines over the drivers
+    # ------------------------------------------------------------------
+
+    def driver_lines(row, x0, nets):
+        """Local x of each line, the supplies first at their short tracks."""
+        xs = {}
+        for net, pin in nets:
+            if pin == "vdd" or pin == "vhv":
+                xs[net] = middle(row.track_x[pin])
+        for net, pin in nets:
+            if net not in xs:
+                xs[net] = pick(row.track_x[pin], xs.values())
+        return {net: snap(x0 + x) for net, x in xs.items()}
+
+    wwl_x = driver_lines(wwl, x_wwl, [("vdd_wwl", "vdd"), ("vhv_data", "vhv"), ("vss", "vss"),
+                                      ("wwl_en", "strobe")])
+    wwl_sel = snap(x_wwl + pick(wwl.track_x["sel"], [x - x_wwl for x in wwl_x.values()]))
+    rwl_x = driver_lines(rwl, x_rwl, [("vdd_rwl", "vdd"), ("vss", "vss"), ("rwl_en", "strobe")])
+    rwl_sel = snap(x_rwl + pick(rwl.track_x["sel"], [x - x_rwl for x in rwl_x.values()]))
+    rsl_x = driver_lines(rsl, x_rsl, [("vdd_rsl", "vdd"), ("vss", "vss"), ("rsl_en", "strobe"),
+                                      ("rsl_r", "strobe_r")])
+    rsl_sel = snap(x_rsl + pick(rsl.track_x["sel"], [x - x_rsl for x in rsl_x.values()]))
+
+    # ------------------------------------------------------------------
+    # Column lines over the cells
+    # ------------------------------------------------------------------
+
+    # RBL and RBLR are a folded pair, so both run in Metal4 between two vss
+    # shields and have the same length down to the periphery.
+    gc_pads = [x for xs in gc.points.values() for x in xs]
+    ref_pads = [x for xs in ref.points.values() for x in xs]
+    cell_span = overlap(local(gc, "rbl"), local(gc, "vss"), local(dummy, "rbl", ref_dummy),
+                        local(dummy, "vss", ref_dummy))
+    rbl_x = snap(x_gc + pick(cell_span, gc_pads, prefer=cell_span[1], width=SHIELD))
+    dummy_span = overlap(local(dummy, "rbl"), local(dummy, "vss"), local(ref, "rbl"), local(ref, "vss"))
+    rblr_x = snap(x_dum + pick(dummy_span, ref_pads, prefer=dummy_span[0], width=SHIELD))
+    centre = snap((rbl_x + rblr_x) / 2)
+    rbl_p, rblr_p = snap(centre - PAIR), snap(centre + PAIR)
+
+    taken = [rblr_x - x_dum + k * SHIELD for k in (-1, 0, 1)] + ref_pads
+    pch_dummy = snap(x_dum + pick(local(dummy, "rst"), taken))
+    taken.append(pch_dummy - x_dum)
+    wblr_x = []
+    for k in range(REF_ROWS):
+        wblr_x.append(snap(x_dum + pick(local(ref, "wbl"), taken)))
+        taken.append(wblr_x[-1] - x_dum)
+    wbl_x = snap(x_gc + pick((0.6, gc.track_x["wbl"][1]), gc_pads + [rbl_x - x_gc - SHIELD]))
+
+    # ------------------------------------------------------------------
+    # Periphery places
+    # ------------------------------------------------------------------
+
+    x_pre = centre - middle(pre.track_x["rblr"])
+    x_sa = centre + middle(sa.track_x["rblr"])        # mirrored
+    wblr_span = overlap(*[refgen.track_x["wblr%d" % k] for k in range(REF_ROWS)])
+    x_ref = snap(sum(wblr_x) / REF_ROWS - middle(wblr_span))
+    x_level = snap(x_ref + bb(refgen).left - 1.5 - bb(level).right)
+
+    y_strap = low - 0.6
+    y_pch = y_strap - CLEAR
+    y_pair = y_pch - CLEAR
+    y_pre = y_pair - 0.6 - bb(pre).top
+    y_sa = y_pre + bb(pre).bottom - 0.8 - bb(sa).top
+    y_wbl = y_sa + bb(sa).bottom - 0.6
+    y_gen = y_wbl - 0.6
+    pre_p = core.place("bl_precharge", x_pre, y_pre)
+    sa_p = core.place("sense_amp", x_sa, y_sa, mirror=True)
+    level_p = core.place("level_gen", x_level, y_gen - bb(level).top)
+    ref_p = core.place("ref_gen", x_ref, y_gen - bb(refgen).top)
+    pre_vss = middle(pre_p.span("vss"))
+    pch_gc = snap(x_gc + pick(local(dummy, "rst", ref_dummy),
+                              [rbl_x - x_gc + k * SHIELD for k in (-1, 0, 1)] + [pre_vss - x_gc]))
+
+    # ------------------------------------------------------------------
+    # Rows: drivers to cells
+    # ------------------------------------------------------------------
+
+    for i, row in enumerate(data_rows):
+        y = row["y"]
+        w, r, s, cell, dum = row["wwl"], row["rwl"], row["rsl"], row["cell"], row["dummy"]
+        wwl_net, rwl_net, rsl_net, sel_net = "wwl%d" % i, "rwl%d" % i, "rsl%d" % i, "sel%d" % i
+
+        # write word line
+        core.hline(wwl_net, "Metal3", w.span("wwl")[1], x_jog, w.y("wwl"))
+        core.via("Via3", x_jog, w.y("wwl"))
+        core.vline(wwl_net, "Metal4", x_jog, w.y("wwl"), y + y_wwl)
+        core.via("Via4", x_jog, y + y_wwl)
+        core.hline(wwl_net, "Metal5", x_jog, x_wwl_down, y + y_wwl)
+        core.stack(wwl_net, x_wwl_down, y + y_wwl)
+        core.hline(wwl_net, "Metal3", x_wwl_down, cell.x(0), cell.y("wwl"))
+        core.label(wwl_net, "Metal5", snap((x_jog + x_wwl_down) / 2), y + y_wwl)
+
+        # read word line, on to the dummy
+        core.hline(rwl_net, "Metal3", r.span("rwl")[1], x_up, r.y("rwl"))
+        core.stack(rwl_net, x_up, r.y("rwl"))
+        core.hline(rwl_net, "Metal5", x_up, x_rwl_down, y + y_rwl)
+        core.stack(rwl_net, x_rwl_down, y + y_rwl)
+        core.hline(rwl_net, "Metal3", x_rwl_down, cell.x(0), cell.y("rwl"))
+        core.hline(rwl_net, "Metal3", cell.span("rwl")[1], dum.x(0), cell.y("rwl"))
+        core.label(rwl_net, "Metal5", snap((x_up + x_rwl_down) / 2), y + y_rwl)
+
+        # read select line
+        core.hline(rsl_net, "Metal3", s.span("rsl")[1], cell.x(0), cell.y("rsl"))
+        core.label(rsl_net, "Metal3", snap((s.span("rsl")[1] + x_rwl_down) / 2), cell.y("rsl"))
+
+        # select
+        core.stack(sel_net, wwl_sel, w.y("sel"), ("Via4",))
+        core.tap(w, "sel", wwl_sel)
+        core.stack(sel_net, rsl_sel, s.y("sel"), ("Via4",))
+        core.tap(s, "sel", rsl_sel)
+        core.tap(r, "sel", rwl_sel)
+        core.vline(sel_net, "Metal4", rwl_sel, r.y("sel"), y + y_sel)
+        core.via("Via4", rwl_sel, y + y_sel)
+        core.hline(sel_net, "Metal5", wwl_sel, rsl_sel, y + y_sel)
+        core.label(sel_net, "Metal5", snap((wwl_sel + rsl_sel) / 2), y + y_sel)
+
+    for k, row in enumerate(ref_rows):
+        y, r, cell, dum = row["y"], row["rwl"], row["cell"], row["dummy"]
+        rwl_net = "rwlr%d" % k
+        core.hline(rwl_net, "Metal3", r.span("rwl")[1], x_up, r.y("rwl"))
+        core.stack(rwl_net, x_up, r.y("rwl"))
+        core.hline(rwl_net, "Metal5", x_up, x_rwl_down, r.y("rwl"))
+        core.stack(rwl_net, x_rwl_down, r.y("rwl"))
+        core.hline(rwl_net, "Metal3", x_rwl_down, dum.x(0), dum.y("rwl"))
+        core.hline(rwl_net, "Metal3", dum.span("rwl")[1], cell.x(0), cell.y("rwl"))
+        core.label(rwl_net, "Metal5", snap((x_up + x_rwl_down) / 2), r.y("rwl"))
+        core.hline("wwlr", "Metal3", x_wwlr, cell.x(0), cell.y("wwl"))
+        core.via("Via3", x_wwlr, cell.y("wwl"))
+        core.stack("ref_en%d" % k, rwl_x["rwl_en"], r.y("strobe"), ())
+        core.tap(r, "strobe", rwl_x["rwl_en"])
+        core.label("ref_en%d" % k, "Metal4", rwl_x["rwl_en"], r.y("strobe"))
+
+    # shared reference write word line, held high by its own driver
+    y_top = ref_rows[-1]["y"] + y_wwlr
+    core.hline("wwlr", "Metal3", xwwlr.span("wwl")[1], x_jog, xwwlr.y("wwl"))
+    core.via("Via3", x_jog, xwwlr.y("wwl"))
+    core.vline("wwlr", "Metal4", x_jog, xwwlr.y("wwl"), y_top)
+    core.via("Via4", x_jog, y_top)
+    core.hline("wwlr", "Metal5", x_jog, x_wwlr, y_top)
+    core.rect("wwlr", "Metal4", x_wwlr - PAD / 2, y_top - PAD / 2, x_wwlr + PAD / 2, y_top + PAD / 2)
+    core.via("Via4", x_wwlr, y_top)
+    core.vline("wwlr", "Metal4", x_wwlr, ref_rows[0]["cell"].y("wwl"), y_top)
+    core.label("wwlr", "Metal4", x_wwlr, ref_rows[0]["cell"].y("wwl"))
+    core.stack("vhv_ref", wwl_x["vhv_data"], xwwlr.y("vhv"), ())
+    core.tap(xwwlr, "vhv", wwl_x["vhv_data"])
+    core.label("vhv_ref", "Metal4", wwl_x["vhv_data"], xwwlr.y("vhv"))
+
+    # ------------------------------------------------------------------
+    # Column lines
+    # ------------------------------------------------------------------
+
+    def line(net, x, taps, ends=()):
+        low_y, high_y = core.column(net, x, taps, ends)
+        core.label(net, "Metal4", x, high_y)
+
+    line("wwl_en", wwl_x["wwl_en"], [(row["wwl"], "strobe") for row in data_rows])
+    line("vhv_data", wwl_x["vhv_data"], [(row["wwl"], "vhv") for row in data_rows])
+    line("vdd_wwl", wwl_x["vdd_wwl"], [(row["wwl"], "vdd") for row in data_rows]
+         + [(xwwlr, pin) for pin in ("vdd", "sel", "strobe")])
+    line("rwl_en", rwl_x["rwl_en"], [(row["rwl"], "strobe") for row in data_rows])
+    line("vdd_rwl", rwl_x["vdd_rwl"], [(row["rwl"], "vdd") for row in data_rows + ref_rows]
+         + [(row["rwl"], "sel") for row in ref_rows])
+    line("rsl_en", rsl_x["rsl_en"], [(row["rsl"], "strobe") for row in data_rows])
+    line("rsl_r", rsl_x["rsl_r"], [(row["rsl"], "strobe_r") for row in data_rows])
+    line("vdd_rsl", rsl_x["vdd_rsl"], [(row["rsl"], "vdd") for row in data_rows])
+
+    # vss lines and read bitline shields
+    shields = [rbl_x - SHIELD, rbl_x + SHIELD, rblr_x - SHIELD, rblr_x + SHIELD]
+    vss_x = [wwl_x["vss"], rwl_x["vss"], rsl_x["vss"]] + shields
+    core.column("vss", wwl_x["vss"], [(row["wwl"], "vss") for row in data_rows] + [(xwwlr, "vss")], [y_strap])
+    core.column("vss", rwl_x["vss"], [(row["rwl"], "vss") for row in data_rows + ref_rows], [y_strap])
+    core.column("vss", rsl_x["vss"], [(row["rsl"], "vss") for row in data_rows], [y_strap])
+    for x in shields[:2]:
+        core.column("vss", x, [(row["cell"], "vss") for row in data_rows]
+                    + [(row["dummy"], "vss") for row in ref_rows], [y_strap])
+    for x in shields[2:]:
+        core.column("vss", x, [(row["dummy"], "vss") for row in data_rows]
+                    + [(row["cell"], "vss") for row in ref_rows], [y_strap])
+    for row in ref_rows:
+        core.tap(row["cell"], "rsl", shields[2])
+    core.label("vss", "Metal4", shields[0], data_rows[-1]["cell"].y("vss"))
+
+    # read bitlines, each stepped in by the same length
+    for net, x, x_p, cells, dummies in (("rbl", rbl_x, rbl_p, "cell", "dummy"),
+                                        ("rblr", rblr_x, rblr_p, "dummy", "cell")):
+        taps = [(row[cells], "rbl") for row in data_rows] + [(row[dummies], "rbl") for row in ref_rows]
+        core.column(net, x, taps, [y_pair])
+        core.via("Via4", x, y_pair)
+        core.hline(net, "Metal5", x, x_p, y_pair)
+        core.via("Via4", x_p, y_pair)
+        core.column(net, x_p, [(pre_p, net), (sa_p, net)], [y_pair])
+        core.label(net, "Metal4", x, data_rows[-1][cells].y("rbl"))
+
+    # precharge clock
+    pch_p = pick(overlap(pre_p.span("pch"), sa_p.span("rst")), [rbl_p, rblr_p, pre_vss] + wblr_x,
+                 prefer=pch_dummy)
+    core.column("pch_b", pch_dummy, [(row["dummy"], "rst") for row in data_rows], [y_pch])
+    core.column("pch_b", pch_gc, [(row["dummy"], "rst") for row in ref_rows], [y_pch])
+    core.column("pch_b", pch_p, [(pre_p, "pch"), (sa_p, "rst")], [y_pch])
+    for x in (pch_dummy, pch_gc, pch_p):
+        core.via("Via4", x, y_pch)
+    core.hline("pch_b", "Metal5", min(pch_gc, pch_p), max(pch_dummy, pch_p), y_pch)
+    core.label("pch_b", "Metal4", pch_dummy, data_rows[-1]["dummy"].y("rst"))
+
+    # write bitlines to the generators
+    wbl_p = pick(level_p.span("wbl"), [], prefer=wbl_x)
+    line("wbl", wbl_x, [(row["cell"], "wbl") for row in data_rows], [y_wbl])
+    core.via("Via4", wbl_x, y_wbl)
+    core.hline("wbl", "Metal5", wbl_x, wbl_p, y_wbl)
+    core.via("Via4", wbl_p, y_wbl)
+    core.column("wbl", wbl_p, [(level_p, "wbl")], [y_wbl])
+    for k, row in enumerate(ref_rows):
+        line("wblr%d" % k, wblr_x[k], [(row["cell"], "wbl"), (ref_p, "wblr%d" % k)])
+
+    # vss strap and periphery drops
+    for x in vss_x:
+        core.via("Via4", x, y_strap)
+    vss_x.append(core.drop("vss", pre_p, "vss", y_strap, pre_vss))
+    vss_x.append(core.drop("vss", sa_p, "vss", y_strap, x_pre - 2.0))
+    vss_x.append(core.drop("vss", level_p, "vss", y_strap, level_p.span("vss")[1]))
+    vss_x.append(core.drop("vss", ref_p, "vss", y_strap, ref_p.span("vss")[0]))
+    core.hline("vss", "Metal5", min(vss_x), max(vss_x), y_strap)
+
+    # ------------------------------------------------------------------
+    # Periphery ports
+    # ------------------------------------------------------------------
+
+    core.port("vdd_pre", pre_p, "vdd")
+    for net in ("sae", "out", "outb"):
+        core.port(net, sa_p, net)
+    core.port("vdd_sa", sa_p, "vdd")
+    for net in ("t1", "t2", "t3", "pch_w", "share_w", "clear_w"):
+        core.port(net, level_p, PORT_PINS.get(net, net))
+    core.port("vdd_level", level_p, "vdd")
+    for net in ("pch_r", "share_r", "margin_en", "force_n", "vref_force"):
+        core.port(net, ref_p, PORT_PINS.get(net, net))
+    core.port("vdd_ref", ref_p, "vdd")
+
+    missing = [p for p in core_ports() if p not in core.labels]
+    if missing:
+        raise RuntimeError("core.py: ports not labelled: " + " ".join(missing))
+    core.column_pitch = snap(x_dum + bb(dummy).right - x_gc - bb(gc).left)
+
+    # origin at the lower left corner
+    corner = core.cell.dbbox()
+    core.cell.transform(pya.DTrans(-snap(corner.left), -snap(corner.bottom)))
+    return core
+
+
+# ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+
+def extract_coefficients():
+    """First areacap and perimeter values of metal1 to metal5 (aF/um2, aF/um)."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                        "magic", "ihp-sg13g2-extract.tech")
+    found = {}
+    for text in open(path):
+        match = re.match(r"\s*default(areacap|perimeter)\s+allm(\d)\s+metal\d\s+([\d.]+)", text)
+        if match and 1 <= int(match.group(2)) <= 5:
+            found.setdefault(("Metal" + match.group(2), match.group(1)), float(match.group(3)))
+    return found
+
+
+def wire_loads(core):
+    """Capacitance to substrate of the top cell's wiring, in fF."""
+    coefficients = extract_coefficients()
+    dbu = core.d.layout.dbu
+    loads = {}
+    for (net, layer), shapes in core.wires.items():
+        region = pya.Region()
+        for shape in shapes:
+            region.insert(shape.to_itype(dbu))
+        region.merge()
+        area = region.area() * dbu * dbu
+        perimeter = region.perimeter() * dbu
+        loads[net] = loads.get(net, 0.0) + (area * coefficients[(layer, "areacap")]
+                                            + perimeter * coefficients[(layer, "perimeter")]) / 1000
+    # Metal3 row line over the macro's other columns
+    per_um = (TRACK * coefficients[("Metal3", "areacap")] + 2 * coefficients[("Metal3", "perimeter")]) / 1000
+    macro = MACRO_COLUMNS * core.column_pitch * per_um
+
+    def row_mean(name):
+        return sum(loads["%s%d" % (name, i)] for i in range(DATA_ROWS)) / DATA_ROWS
+
+    table = [(net, loads[net]) for net in ("wbl", "rbl", "rblr", "wblr0", "wblr1", "wblr2", "wwlr",
+                                           "pch_b", "wwl_en", "rwl_en", "rsl_en", "rsl_r", "sae",
+                                           "ref_en0", "ref_en1", "ref_en2")]
+    table += [(name + "_row", row_mean(name)) for name in ("wwl", "rwl", "rsl", "sel")]
+    table += [(name + "_macro", macro) for name in ("wwl", "rwl", "rsl")]
+    return table
+
+
+def write_wires(path, table, core):
+    with open(path, "w") as deck:
+        deck.write("* " + "=" * 76 + "\n")
+        deck.write("* core_wires.spice   wire loads of the drawn column core\n")
+        deck.write("* " + "=" * 76 + "\n\n")
+        deck.write("* Generated by layout/core.py (make wires) from the top cell's wiring:\n")
+        deck.write("* area and perimeter capacitance to substrate, Magic's coefficients.\n")
+        deck.write("* Row lines are the mean of the sixteen data rows; the macro lines add\n")
+        deck.write("* %d column pitches of %.2f um in Metal3.\n\n" % (MACRO_COLUMNS, core.column_pitch))
+        for name, value in table:
+            deck.write(".param %-12s = %.3ff\n" % ("c_" + name, value))
+
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
+
+def build_leaves(drawing):
+    """Every leaf in the one layout, by name."""
+    return {row.cell.name: row for row in (build(drawing) for build in LEAVES)}
+
+
+def write(drawing, cell):
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    path = os.path.join(OUT, cell.name + ".gds")
+    drawing.layout.write(path, options)
+    return path
+
+
+def plot(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                                       "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    bbox = view.cellview(0).layout().top_cell().dbbox()
+    width = 700
+    view.save_image(png, width, int(width * bbox.height() / bbox.width()))
+
 
 def main():
     os.makedirs(OUT, exist_ok=True)
     only = globals().get("only_cells")
-    for build in LEAVES:
-        if only and build.__name__ not in only.split(","):
+    drawing = Drawing()
+    rows = build_leaves(drawing)
+    for name, row in rows.items():
+        if only and name not in only.split(","):
             continue
-        drawing = Drawing()
-        row = build(drawing)
-        options = pya.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.clear_cells()
-        options.add_cell(row.cell.cell_index())
-        path = os.path.join(OUT, row.cell.name + ".gds")
-        drawing.layout.write(path, options)
+        write(drawing, row.cell)
         bbox = row.cell.dbbox()
-        print("%-14s %7.2f x %6.2f um" % (row.cell.name, bbox.width(), bbox.height()))
+        print("%-14s %7.2f x %6.2f um" % (name, bbox.width(), bbox.height()))
+    if only:
+        return
+
+    core = assemble(drawing, rows)
+    gds = write(drawing, core.cell)
+    bbox = core.cell.dbbox()
+    print("%-14s %7.2f x %6.2f um, (%.2f, %.2f) to (%.2f, %.2f), %.0f um2"
+          % ("column_core", bbox.width(), bbox.height(), bbox.left, bbox.bottom,
+             bbox.right, bbox.top, bbox.width() * bbox.height()))
+
+    table = wire_loads(core)
+    print("wire loads of the core (fF)")
+    for name, value in table:
+        print("  c_%-12s %8.3f" % (name, value))
+    if globals().get("wires"):
+        write_wires(os.path.join(ROOT, wires), table, core)
+    if globals().get("png"):
+        plot(gds, os.path.join(ROOT, png))
 
 
 main()
