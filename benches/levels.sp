@@ -19,8 +19,8 @@ vlevel  level  0  pwl(0 0 10n {vdd})
 save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
-+ xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn level rsl0 rsl5 rsl10 rsl15
++ xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell5.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell15.sn
++ xcol.xcore.xbase.xref0.sn xcol.xcore.xbase.xref1.sn xcol.xcore.xbase.xref2.sn level rsl0 rsl5 rsl10 rsl15
 tran 100p 165n
 set wr_singlescale
 set wr_vecnames
@@ -28,6 +28,6 @@ option numdgt=7
 wrdata column.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
-+ xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn level rsl0 rsl5 rsl10 rsl15
++ xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell5.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell15.sn
++ xcol.xcore.xbase.xref0.sn xcol.xcore.xbase.xref1.sn xcol.xcore.xbase.xref2.sn level rsl0 rsl5 rsl10 rsl15
 .endc

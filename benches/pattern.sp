@@ -23,10 +23,10 @@ PART_PRESET
 save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
-+ xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
-+ xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
-+ xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn xcol.rbl xcol.rblr wbl
++ xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell1.sn xcol.xcore.xrows.xcell2.sn xcol.xcore.xrows.xcell3.sn xcol.xcore.xrows.xcell4.sn xcol.xcore.xrows.xcell5.sn
++ xcol.xcore.xrows.xcell6.sn xcol.xcore.xrows.xcell7.sn xcol.xcore.xrows.xcell8.sn xcol.xcore.xrows.xcell9.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell11.sn
++ xcol.xcore.xrows.xcell12.sn xcol.xcore.xrows.xcell13.sn xcol.xcore.xrows.xcell14.sn xcol.xcore.xrows.xcell15.sn
++ xcol.xcore.xbase.xref0.sn xcol.xcore.xbase.xref1.sn xcol.xcore.xbase.xref2.sn xcol.rbl xcol.rblr wbl
 tran 100p PART_STOP
 set wr_singlescale
 set wr_vecnames
@@ -34,8 +34,8 @@ option numdgt=7
 wrdata column.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + t1 t2 t3 clk bit1 bit0 rest xcol.wwl_en xcol.pch_b xcol.share_r xcol.out xcol.outb
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
-+ xcol.xcell0.sn xcol.xcell1.sn xcol.xcell2.sn xcol.xcell3.sn xcol.xcell4.sn xcol.xcell5.sn
-+ xcol.xcell6.sn xcol.xcell7.sn xcol.xcell8.sn xcol.xcell9.sn xcol.xcell10.sn xcol.xcell11.sn
-+ xcol.xcell12.sn xcol.xcell13.sn xcol.xcell14.sn xcol.xcell15.sn
-+ xcol.xref0.sn xcol.xref1.sn xcol.xref2.sn xcol.rbl xcol.rblr wbl
++ xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell1.sn xcol.xcore.xrows.xcell2.sn xcol.xcore.xrows.xcell3.sn xcol.xcore.xrows.xcell4.sn xcol.xcore.xrows.xcell5.sn
++ xcol.xcore.xrows.xcell6.sn xcol.xcore.xrows.xcell7.sn xcol.xcore.xrows.xcell8.sn xcol.xcore.xrows.xcell9.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell11.sn
++ xcol.xcore.xrows.xcell12.sn xcol.xcore.xrows.xcell13.sn xcol.xcore.xrows.xcell14.sn xcol.xcore.xrows.xcell15.sn
++ xcol.xcore.xbase.xref0.sn xcol.xcore.xbase.xref1.sn xcol.xcore.xbase.xref2.sn xcol.rbl xcol.rblr wbl
 .endc

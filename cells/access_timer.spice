@@ -144,17 +144,18 @@ xr5  second  lead2  run_late  vdd  vss  rise_delay  rlen=12u   cside=1.2u
 xr6  lead2   step4  run_late  vdd  vss  rise_delay  rlen=40u   cside=2.0u
 xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 
-* write steps (delays at ss)
-* 2.0 ns  segments precharged, word line up, node erased
+* write steps (delays at ss), set for the drawn word-line driver, which
+* takes 2.3 ns to 90 % of VHV and 1.4 ns to fall at ss
+* 2.8 ns  segments precharged, word line up, node erased
 * 0.3 ns  gap before the share
 * 1.5 ns  node settles to the shared level
-* 1.5 ns  word line falls with the share held
+* 2.0 ns  word line falls with the share held
 * 0.2 ns  gap before the clear
 * 0.4 ns  write bitline cleared
-xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=130u  cside=2.8u
+xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=180u  cside=2.8u
 xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
-xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
+xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=135u  cside=2.8u
 xw5  wstep4  wstep5  run_late  vdd  vss  rise_delay  rlen=10u   cside=1.2u
 xw6  wstep5  wstep6  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.5u
 

@@ -14,21 +14,21 @@ XCLR  wbl  clear  vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u
 
 * The access timer keeps pch and share apart by its own gap, so the gates
 * only buffer them.
-xpch_off   pch_off   pch        vdd  vss  sg13g2_inv_1
-xpch_on    pch_on    pch_off    vdd  vss  sg13g2_inv_1
-xshr_p     share_p   share      vdd  vss  sg13g2_inv_2
-xshr_n     share_g   share_p    vdd  vss  sg13g2_inv_2
+xpch_off   pch_off   pch        vdd  vss  sg13g2_inv_4
+xpch_on    pch_on    pch_off    vdd  vss  sg13g2_inv_4
+xshr_p     share_p   share      vdd  vss  sg13g2_inv_4
+xshr_n     share_g   share_p    vdd  vss  sg13g2_inv_4
 
 * ----------------------------------------------------------------------------
 * Thermometer precharge: code segments to VDD, the rest to VSS
 * ----------------------------------------------------------------------------
 
-xhigh_a    high_a    pch_on  t1  vdd  vss  sg13g2_nand2_1
-xhigh_b    high_b    pch_on  t2  vdd  vss  sg13g2_nand2_1
-xhigh_w    high_w    pch_on  t3  vdd  vss  sg13g2_nand2_1
-xlow_a     low_a     pch_off t1  vdd  vss  sg13g2_nor2_1
-xlow_b     low_b     pch_off t2  vdd  vss  sg13g2_nor2_1
-xlow_w     low_w     pch_off t3  vdd  vss  sg13g2_nor2_1
+xhigh_a    high_a    pch_on  t1  vdd  vss  sg13g2_nand2_2
+xhigh_b    high_b    pch_on  t2  vdd  vss  sg13g2_nand2_2
+xhigh_w    high_w    pch_on  t3  vdd  vss  sg13g2_nand2_2
+xlow_a     low_a     pch_off t1  vdd  vss  sg13g2_nor2_2
+xlow_b     low_b     pch_off t2  vdd  vss  sg13g2_nor2_2
+xlow_w     low_w     pch_off t3  vdd  vss  sg13g2_nor2_2
 
 * segment A carries 175 fF and must settle within the 2 ns precharge step at ss
 XPA   seg_a  high_a  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u

@@ -12,15 +12,15 @@
 
 * The access timer keeps pch and share apart by its own gap, so the gates
 * only buffer them; a local non-overlap delay would eat the share step.
-xpch_off   pch_off    pch        vdd  vss  sg13g2_inv_1
-xpch_g     pch_g      pch_off    vdd  vss  sg13g2_inv_1
-xshr_p     share_p    share      vdd  vss  sg13g2_inv_2
-xshr_n     share_g    share_p    vdd  vss  sg13g2_inv_2
+xpch_off   pch_off    pch        vdd  vss  sg13g2_inv_4
+xpch_g     pch_g      pch_off    vdd  vss  sg13g2_inv_4
+xshr_p     share_p    share      vdd  vss  sg13g2_inv_4
+xshr_n     share_g    share_p    vdd  vss  sg13g2_inv_4
 
 * the middle line is left to the force switch in margin mode
-xmid_pch   mid_low    pch_off    force    vdd  vss  sg13g2_nor2_1
-xmid_shr   mid_share_n share_g   force_n  vdd  vss  sg13g2_nand2_1
-xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_1
+xmid_pch   mid_low    pch_off    force    vdd  vss  sg13g2_nor2_2
+xmid_shr   mid_share_n share_g   force_n  vdd  vss  sg13g2_nand2_2
+xmid_shg   mid_share  mid_share_n vdd  vss  sg13g2_inv_2
 
 * ----------------------------------------------------------------------------
 * R01 and R12: divider at VDD shared into its line at VSS

@@ -12,7 +12,7 @@ VDD    = 1.32
 PERIOD = 9e-9
 FIRST  = 56e-9
 STEP   = 10e-12
-NAMES  = ("clk", "rest", "sel5", "t1", "t2", "t3", "rsl5", "xcol.wwl_en", "xcol.rsl_r", "xcol.xcell5.sn")
+NAMES  = ("clk", "rest", "sel5", "t1", "t2", "t3", "rsl5", "xcol.wwl_en", "xcol.rsl_r", "xcol.xcore.xrows.xcell5.sn")
 
 INCLUDE = """\
 * Read disturb carried: 600 reads of one row, 0.1500 mV a read at L3, at rest
@@ -57,7 +57,7 @@ def column(program, loss, first_extra=0.0, row_select=True):
             pulse("rsl5", edge + 1.1e-9, edge + 3.6e-9, 0.0)
             node -= loss[level] + (first_extra if first else 0.0)
             first = False
-        waves["xcol.xcell5.sn"][time >= edge + 2e-9] = node
+        waves["xcol.xcore.xrows.xcell5.sn"][time >= edge + 2e-9] = node
     waves["time"] = time
     return waves
 
@@ -110,7 +110,7 @@ def test_no_reads_or_another_row_fails():
 
 def test_missing_node_fails():
     waves = column(PROGRAM, LOSS)
-    del waves["xcol.xcell5.sn"]
+    del waves["xcol.xcore.xrows.xcell5.sn"]
     with pytest.raises(w.WaveError, match="xcell5"):
         d.figures(waves, VDD)
 

@@ -101,6 +101,6 @@ def test_each_row_starts_at_the_previous_pass_level():
     lines = parts.preset_text(fractions, 1.2, 2).splitlines()
     assert len(lines) == 16
     # pass 1 leaves row r at level (r + 1) mod 4
-    assert lines[0] == ".ic v(xcol.xcell0.sn)=0.6850"
-    assert lines[2] == ".ic v(xcol.xcell2.sn)=1.2000"
-    assert lines[3] == ".ic v(xcol.xcell3.sn)=0.0000"
+    assert lines[0] == ".ic v(xcol.xcore.xrows.xcell0.sn)=0.6850"
+    assert lines[2] == ".ic v(xcol.xcore.xrows.xcell2.sn)=1.2000"
+    assert lines[3] == ".ic v(xcol.xcore.xrows.xcell3.sn)=0.0000"

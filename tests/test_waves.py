@@ -271,3 +271,21 @@ def test_capture_margin_runs_from_the_registering_edge_to_the_next_latch_change(
     assert w.capture_margins(swapped, VDD, "clk", ["bit1", "bit0"], [19e-9, 29e-9]) == margins
     with pytest.raises(w.WaveError, match="no clock edge"):
         w.capture_margins(waves, VDD, "clk", ["bit1", "bit0"], [40e-9])
+
+
+def test_the_whole_core_extracted_flat_names_its_cells_by_row_and_net():
+    names = w.column_names(flat=True)
+    assert names["cell"][7] == "xcol.xcore.xrows_xcell7_sn"
+    assert names["ref"][2] == "xcol.xcore.xbase_xref2_sn"
+    assert w.column_names()["cell"][7] == "xcol.xcore.xrows.xcell7.sn"
+
+
+def test_the_column_post_reads_a_flat_core_as_the_hierarchical_one():
+    waves = column_waves(2, 0.8, 1, 0.72)
+    nested, flat = w.column_names(), w.column_names(flat=True)
+    renamed = dict(waves)
+    for old, new in zip(nested["cell"] + nested["ref"], flat["cell"] + flat["ref"]):
+        renamed[new] = renamed.pop(old)
+    assert w.writes(renamed, VDD, flat) == w.writes(waves, VDD, nested)
+    with pytest.raises(w.WaveError):
+        column_post.figures({k: v for k, v in renamed.items() if k != flat["cell"][3]}, VDD)

@@ -30,7 +30,7 @@ def figures(data, vdd, holds=False, clock="clk"):
     With holds, the reads come in bursts after holds of 30 us and 60 us in
     turn, and the wrong reads are counted for each length.
     """
-    names = w.column_names()
+    names = w.column_names(flat=w.column_names(flat=True)["cell"][0] in data)
     write_events = w.writes(data, vdd, names)
     compare_events = w.compares(data, vdd, names)
     if not compare_events:

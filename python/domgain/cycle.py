@@ -24,7 +24,7 @@ ERRORS = re.compile(r"(?m)^errors\s*=\s*(\d+)\s*$")
 FAILED = re.compile(r"(?m)^(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|doAnalyses: TRAN")
 
 SAVED = ("clk go rest bit1 bit0 write_en valid rdata1 rdata0 sel0 sel5 sel10 sel15 wbl xcol.out xcol.outb "
-         "xcol.xcell0.sn xcol.xcell5.sn xcol.xcell10.sn xcol.xcell15.sn")
+         "xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell5.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell15.sn")
 
 
 class CycleError(Exception):

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import waves as w
 
-NODE           = "xcol.xcell5.sn"
+NODE           = "xcol.xcore.xrows.xcell5.sn"
 ROW_SELECT     = "sel5"
 ROW_SOURCE     = "rsl5"
 WRITE_STROBE   = "xcol.wwl_en"

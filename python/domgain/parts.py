@@ -104,7 +104,7 @@ def preset_text(fractions, vdd, part):
     """Initial conditions that leave row r at the level of pass part - 1, or nothing for part 0."""
     if part == 0:
         return ""
-    return "\n".join(f".ic v(xcol.xcell{row}.sn)={fractions[f'L{(row + part - 1) % 4}'] * vdd:.4f}"
+    return "\n".join(f".ic v(xcol.xcore.xrows.xcell{row}.sn)={fractions[f'L{(row + part - 1) % 4}'] * vdd:.4f}"
                      for row in range(16))
 
 

@@ -58,9 +58,9 @@ def pattern_plot(run_folder, output):
     time = data["time"] * 1e9
     figure, axis = plt.subplots(figsize=(6.0, 3.2), dpi=110)
     for row in range(4):
-        axis.plot(time, data[f"xcol.xcell{row}.sn"], linewidth=0.8, label=f"row {row} SN")
+        axis.plot(time, data[f"xcol.xcore.xrows.xcell{row}.sn"], linewidth=0.8, label=f"row {row} SN")
     for index, name in enumerate(("R01", "R12", "R23")):
-        axis.plot(time, data[f"xcol.xref{index}.sn"], "k", linewidth=0.5, alpha=0.6)
+        axis.plot(time, data[f"xcol.xcore.xbase.xref{index}.sn"], "k", linewidth=0.5, alpha=0.6)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.set_title("Pattern at tt: storage nodes of rows 0 to 3 and the references (black)", fontsize=9)

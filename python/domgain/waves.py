@@ -87,7 +87,10 @@ def one_high(waves, names, when, threshold, what):
 # Column events
 # ----------------------------------------------------------------------------
 
-def column_names(prefix="xcol"):
+def column_names(prefix="xcol", flat=False):
+    """Signal names of a column run; flat for the whole core extracted as one
+    cell, whose inner nets are named row_cell_net."""
+    inner = "_" if flat else "."
     return {
         "wwl_en": f"{prefix}.wwl_en",
         "pch_b": f"{prefix}.pch_b",
@@ -97,8 +100,8 @@ def column_names(prefix="xcol"):
         "code": ["t1", "t2", "t3"],
         "sel": [f"sel{r}" for r in range(16)],
         "ref_en": [f"{prefix}.ref_en{k}" for k in range(3)],
-        "cell": [f"{prefix}.xcell{r}.sn" for r in range(16)],
-        "ref": [f"{prefix}.xref{k}.sn" for k in range(3)],
+        "cell": [f"{prefix}.xcore.xrows{inner}xcell{r}{inner}sn" for r in range(16)],
+        "ref": [f"{prefix}.xcore.xbase{inner}xref{k}{inner}sn" for k in range(3)],
         "bits": ["bit1", "bit0"],
     }
 
