@@ -123,13 +123,14 @@ RULES := --floor 0.4975 --read-margin 0.054 --hold-margin 0.025 --coupling 0.0 -
 allocation: venv
 	$(PYTHON) -m domgain.allocation $(DATA)/leakage_ff_1v08.json $(DATA)/leakage_ff_1v32.json \
 	    --capacitance $(DATA)/leakage_tt_1v20.json $(RULES) \
-	    --cell-segment 29.2e-15 --reference-line 7.0e-15 --switch-node 2.6e-15 \
+	    --cell-segment 80.0e-15 --reference-line 25.0e-15 --switch-node 2.6e-15 \
 	    --written $(DATA)/written_tt.json --output cells/allocation.spice
 
 # Records the levels that the present sizes write at tt; the next make
-# allocation trims each size by it.
+# allocation trims each size by it. The pattern may read wrong while the
+# sizes are off, so its verdict does not stop the recording.
 calibrate: venv logic cosim layout
-	signoff sim signoff/domgain.toml pattern --corner tt
+	-signoff sim signoff/domgain.toml pattern --corner tt
 	$(PYTHON) -m domgain.written build/signoff/domgain.sim.pattern/spec/pattern/tt/command.log \
 	    cells/allocation.spice $(DATA)/written_tt.json
 
@@ -151,7 +152,7 @@ CROSSING_BENCHES := drivers timer wwl_startup sense_dev cell_read levels
 
 define crossing_run
 .PHONY: crossing_$(1)_$(2)
-crossing_$(1)_$(2): venv logic cosim
+crossing_$(1)_$(2): venv logic cosim layout
 	signoff sim benches/crossings.toml $(1) --corner $(2) --out build/crossings/$(1)_$(2)
 endef
 

@@ -17,7 +17,7 @@ vlevel  level  0  0
 
 .control
 save clk rest sel5 t1 t2 t3 rsl5 xcol.wwl_en xcol.rsl_en xcol.rsl_r xcol.xcore.xrows.xcell5.sn
-tran 100p 505n
+tran 100p 600n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

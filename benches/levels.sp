@@ -21,7 +21,7 @@ save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 s
 + xcol.ref_en0 xcol.ref_en1 xcol.ref_en2 xcol.pch_w xcol.share_w xcol.pch_r
 + xcol.xcore.xrows.xcell0.sn xcol.xcore.xrows.xcell5.sn xcol.xcore.xrows.xcell10.sn xcol.xcore.xrows.xcell15.sn
 + xcol.xcore.xbase.xref0.sn xcol.xcore.xbase.xref1.sn xcol.xcore.xbase.xref2.sn level rsl0 rsl5 rsl10 rsl15
-tran 100p 165n
+tran 100p 190n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -6,7 +6,7 @@
 
 module domgain_tester #(
     parameter         PROGRAM       = "pattern",
-    parameter integer PERIOD_PS     = 10000,
+    parameter integer PERIOD_PS     = 12000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,
@@ -27,7 +27,7 @@ module domgain_tester #(
     input  logic       CMP
 );
 
-    localparam integer RATED_PS          = 10000;
+    localparam integer RATED_PS          = 12000;
     localparam integer POWER_PS          = 50000;
     localparam integer HOLD_PS           = 30_000_000;
     localparam integer HELD_ROWS         = 8;

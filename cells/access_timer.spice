@@ -129,14 +129,15 @@ xrun_late run_n    run_late               vdd  vss  timer_inv
 * row's word line stays up between the compares.
 * 0.35 ns  gap before the share
 * 0.6 ns   share settles; RSL falls
-* 0.4 ns   row and R12 word lines up into the precharge
+* 0.8 ns   row and R12 word lines up into the precharge; the row's line
+*          carries the drawn row and is the later of the two
 * 2.5 ns   compare 1
 * 0.3 ns   bitlines and latch precharged again
 * 0.7 ns   R23 or R01 word line up into the precharge
 * 2.5 ns   compare 2
 xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xr2  step1   lead1  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.8u
-xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=15u   cside=1.5u
+xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=60u   cside=1.5u
 xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 xstep3_n  step3    step3_n                vdd  vss  timer_inv
 xsecond   step3_n  margin   second        vdd  vss  timer_nor2
@@ -175,7 +176,10 @@ xdecided   decided_n decided                  vdd  vss  timer_inv
 xstep2_n   step2    step2_n                   vdd  vss  timer_inv
 xstep4_n   step4    step4_n                   vdd  vss  timer_inv
 xwindow1   step2_n  step3     run_n  window1  vdd  vss  timer_nor3
-xwindow2   step4_n  step5     run_n  window2  vdd  vss  timer_nor3
+* Compare 2's window closes at the end of the access, not at step5: with
+* the passives at bcs and the transistors at ss the element is 22 % short
+* and closed on a decision still under way.
+xwindow2   step4_n  run_n     window2         vdd  vss  timer_nor2
 xlast      step4_n  margin_n  last            vdd  vss  timer_nand2
 xstop_n    decided  last      stop_n          vdd  vss  timer_nand2
 
@@ -220,14 +224,15 @@ xrest      run_n    done_n    rest_n          vdd  vss  timer_nand2
 * Output drivers
 * ----------------------------------------------------------------------------
 
-* column-wide strobes, each on sixteen row drivers and about 20 fF of wire
+* column-wide strobes, each on sixteen row drivers and their drawn wiring,
+* about 45 fF in all, so that the data rows keep pace with the references
 xo_wwl_n   wwl_en_i  wwl_en_n   vdd        vss  timer_inv
-xo_wwl     wwl_en_n  wwl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
-xo_rwl     rwl_n     rwl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
+xo_wwl     wwl_en_n  wwl_en     vdd_drive  vss  timer_inv  wn=3.0u  wp=6.0u
+xo_rwl     rwl_n     rwl_en     vdd_drive  vss  timer_inv  wn=3.0u  wp=6.0u
 xrsl_any   write0_n  rsl_r_n   rsl_any         vdd  vss  timer_nand2
 xrsl_any_n rsl_any   rsl_any_n  vdd        vss  timer_inv
-xo_rsl_en  rsl_any_n rsl_en     vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
-xo_rsl_r   rsl_r_n   rsl_r      vdd_drive  vss  timer_inv  wn=1.0u  wp=2.0u
+xo_rsl_en  rsl_any_n rsl_en     vdd_drive  vss  timer_inv  wn=3.0u  wp=6.0u
+xo_rsl_r   rsl_r_n   rsl_r      vdd_drive  vss  timer_inv  wn=3.0u  wp=6.0u
 xo_pch_b   sae_i     pch_b      vdd_drive  vss  timer_inv  wn=1.5u  wp=3.0u
 xo_sae_n   sae_i     sae_n      vdd        vss  timer_inv
 xo_sae     sae_n     sae        vdd_drive  vss  timer_inv  wn=0.5u  wp=1.0u

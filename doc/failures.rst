@@ -327,10 +327,77 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    passives (1.54 ns against 1.96 ns at ss), while the sense amplifier keeps
    the speed of ss transistors near the sensing floor. The column post did
    not see it, because it ends compare 2 where the precharge rises, about
-   1.2 ns after the latch has closed. Fix: pending. Ending window2 with
-   run_n instead of step5 keeps bit 0's latch open until the access ends
+   1.2 ns after the latch has closed. Fix: window2 now ends with run_n
+   instead of step5, so bit 0's latch stays open until the access ends
    without lengthening the read; in a copy of the netlist this gave a
    1.86 ns window, a 0.30 ns lead of the decision and no wrong read at
    ss_bcs, and at ff_wcs the latch still closed 0.4 ns before the sense
-   output cleared. The lead at ss_bcs is thin against mismatch, so a longer
-   compare-2 element may be needed as well.
+   output cleared.
+
+8 Drawn core
+============
+
+8.1 Sense amplifier undecided after extraction
+   Drawn as one row of 67 devices, 136 um long, with every net on its own
+   track above the row, the sense amplifier carried 60 to 70 fF of wiring on
+   x, xb, en and the outputs. Its enable came 1.5 ns late and no compare
+   decided inside its window. Fix: the amplifier is folded into three rows
+   (timing, decision and output, latch), its gates rise on Metal4 away from
+   their own drains, and the enable and fire chains, which were delays sized
+   for the schematic, are cut to two gates each and sized for 10 to 15 fF of
+   wiring a node.
+
+8.2 Sense amplifier biased to one side
+   With equal inputs the drawn latch always set out. x carried 14.3 fF and
+   xb 16.3 fF, because xb's track lay next to the reset strobe, every gate
+   contact sat right of its device whatever the mirror, and the precharge
+   strobe ran beside RBL only (1.84 against 0.28 fF). Fix: mirrored devices
+   take their gate contact on the outer side, x and xb come down on lines
+   mirrored about the latch's middle with en between them and free pitches
+   beside their tracks, and the precharge strobe's track lies between RBL and
+   RBLR. The sense_dev bench at ss then read every compare right.
+
+8.3 Write word line 2.5 times slower extracted
+   The word-line driver, one 38 um row, put 10 to 16 fF of wiring on each of
+   its inner nodes. The word line took 2.9 ns to 90 % of VHV at tt against
+   1.1 ns in the schematic, rose after the segment precharge, and was still
+   high when the write bitline was cleared, so L2 lost 54 mV in the write.
+   Fix: the row gate sits beside the shifter's pull-downs and the output
+   stage where the n and p groups meet, the row gate, shifter and output
+   stage are twice as wide, and the write steps that wait for the word line
+   are longer (2.8 ns up and 2.0 ns down at ss). The driver reaches 90 % of
+   VHV in 1.7 ns at tt and 2.3 ns at ss.
+
+8.4 Middle reference late at the first compare
+   R12 settled 0.75 ns after the share, when the first compare had already
+   started, because the middle line's share gate goes through a NAND and an
+   inverter of minimum size into 30 fF of wiring. Fix: the generator's gates
+   are sized for their drawn loads, and each reference line's devices nest
+   about one edge of the row, which also cut the middle line from 26 to
+   15 fF.
+
+8.5 Lines of the core shorted to the sense amplifier
+   The write bitline, the reference lines and the precharge strobe crossed
+   the sense amplifier in Metal4, which the folded amplifier uses for its
+   own lines. Fix: lines cross the amplifier in Metal5 and come down on a
+   free pad, and the latch row, where the read bitlines land, is the
+   amplifier's top row.
+
+8.6 Levels moved by the drawn wiring
+   On the extracted core every level and reference came out 50 to 190 mV
+   below its target at tt, because the segments, the write bitline and the
+   reference lines carry the drawn wiring. The allocation is calibrated
+   again on the levels that the extracted column writes (make calibrate).
+
+
+8.7 Extracted read path leans against the data cell
+   On the extracted column every compare with the cell above its reference
+   by about 100 mV or less reads 0 at tt (levels bench, 1.2 V: L2 at 0.85 V
+   against R12 at 0.75 V, and L1 at 0.64 V against R01 at 0.54 V), while
+   the same netlists simulated as schematics read all right. Before the
+   latch fires, RBLR falls faster than RBL although the cell is the stronger
+   side. RBL first carried 20 fF more wiring than RBLR (the dummy cell was
+   half as wide as the gain cell); the dummy now spans the cell's width and
+   the lines carry 94 and 99 fF, but the wrong reads remain. With only the
+   cells extracted, or only the read-row drivers, one to three compares still
+   go wrong, so the bias comes from both. Fix: pending.

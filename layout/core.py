@@ -182,6 +182,7 @@ class Row:
         self.drops = {}            # net -> x of a Via3 to a Metal4 line between rows
         self.gates = {}            # net -> (x, y) of a gate's Metal4 stub
         self.gate4 = False
+        self.width = 0.0
         self.track_x = {}
         self.labels = True
         self.points = {}           # net -> x of a via stack up to Metal5
@@ -317,7 +318,7 @@ class Row:
         y0 = self.top + 0.60
         self.track_y, self.track_x = {}, {}
         islands = [xi + 0.63 for d, x, xi in self.caps]
-        self.right = snap(max([self.x] + islands))
+        self.right = snap(max([self.x, self.width] + islands))
         for k, net in enumerate(nets):
             if not net:
                 continue
@@ -329,8 +330,10 @@ class Row:
             if x2 - x1 < 0.72:
                 x1, x2 = (x1 + x2) / 2 - 0.36, (x1 + x2) / 2 + 0.36
             # ports span the leaf, so the core can reach them anywhere
-            if net in self.ports and self.full:
+            if net in self.ports and (self.full is True or (self.full and net in self.full)):
                 x1, x2 = min(x1, 0.0), max(x2, self.right)
+            elif self.full and self.full is not True and net + "<" in self.full:
+                x1 = min(x1, 0.0)
             self.track_x[net] = (snap(x1), snap(x2))
             for x, yb in self.stubs.get(net, []):
                 box(self.cell, self.d, "Metal2", x - STUB / 2, yb - VIA / 2 - ENDCAP,
@@ -389,7 +392,7 @@ KINDS = ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
 
 
 def leaf(drawing, name, order=(), caps=(), first=(), full=False, rows=None, pairs=(),
-         caps_from=0):
+         caps_from=0, width=0.0):
     """Groups by device kind in netlist order; order lists the entries
     (NAME or NAME:part) of any group whose placement matters. With rows,
     each item is the order of one row of a folded leaf, bottom first."""
@@ -405,6 +408,7 @@ def leaf(drawing, name, order=(), caps=(), first=(), full=False, rows=None, pair
             groups.append(rest)
     for names in groups:
         row.group(names)
+    row.width = width
     x = row.group_x[caps_from]
     for cap in caps:
         x = row.mim(cap, x)
@@ -503,15 +507,22 @@ CELL_TRACKS = ["sn", "vss", "wbl", "rsl", "mid", "rbl", "rwl", "wwl"]
 
 
 def gc_cell(drawing):
-    return leaf(drawing, "gc_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS, full=True)
+    # WBL's track reaches only the cell's left edge: sixteen cells of it load
+    # every write
+    return leaf(drawing, "gc_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS,
+                full=["wwl", "rwl", "rsl", "rbl", "vss", "wbl<"])
 
 
 def ref_cell(drawing):
     return leaf(drawing, "ref_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS, full=True)
 
 
+# The dummy's tracks are as long as the cell's, so that RBL and RBLR carry
+# equal wiring: a shorter dummy left RBL 20 fF heavier than RBLR and every
+# compare leaning towards the reference.
 def dummy_cell(drawing):
-    return leaf(drawing, "dummy_cell", full=True)
+    width = gc_cell(Drawing()).right
+    return leaf(drawing, "dummy_cell", full=True, width=width)
 
 
 def wwl_driver(drawing):
@@ -557,14 +568,15 @@ def sense_amp(drawing):
 
 
 def level_gen(drawing):
-    # each segment's precharge and share devices together under its MIM
+    # the write bitline's devices meet at the edge between the n and p
+    # groups, so that its own wiring stays short
     ports, devices = devices_of("level_gen")
     logic = [n for n in devices if n.startswith("x")]
     return leaf(drawing, "level_gen", order=[
         [n for n in logic if devices[n].model.endswith("nmos")],
         [n for n in logic if devices[n].model.endswith("pmos")],
-        ["XNA", "XSAN"], ["XSAP", "XPA"], ["XNB", "XSBN"], ["XSBP", "XPB"],
-        ["XCLR", "XNW"], ["XPW"]],
+        ["XNA", "XNB", "XCLR", "XNW", "XSBN", "XSAN"],
+        ["XSAP", "XSBP", "XPW", "XPB", "XPA"]],
         caps=["XCA", "XCB"], first=["seg_a", "seg_b", "vss"], caps_from=2)
 
 
@@ -699,8 +711,10 @@ class Core:
         return min(ys), max(ys)
 
     def free(self, net, shape):
+        # a shape of the same net may touch, never come closer than the rule
         grown = shape.enlarged(SPACE - 0.001, SPACE - 0.001)
-        return all(other == net or not grown.overlaps(b) for other, b in self.metal4)
+        return all(not grown.overlaps(b) or (other == net and shape.overlaps(b))
+                   for other, b in self.metal4)
 
     def drop(self, net, placed, pin, top, prefer):
         """Metal4 line from a leaf's track up to a strap at top."""
@@ -870,7 +884,7 @@ def assemble(drawing, rows):
     for k in range(REF_ROWS):
         wblr_x.append(snap(x_dum + pick(local(ref, "wbl"), taken)))
         taken.append(wblr_x[-1] - x_dum)
-    wbl_x = snap(x_gc + pick((0.6, gc.track_x["wbl"][1]), gc_pads + [rbl_x - x_gc - SHIELD]))
+    wbl_x = snap(x_gc + pick(gc.track_x["wbl"], gc_pads + [rbl_x - x_gc - SHIELD]))
 
     # ------------------------------------------------------------------
     # Periphery places
@@ -895,7 +909,8 @@ def assemble(drawing, rows):
     ref_p = core.place("ref_gen", x_ref, y_gen - bb(refgen).top)
     pre_vss = middle(pre_p.span("vss"))
     pch_gc = snap(x_gc + pick(local(dummy, "rst", ref_dummy),
-                              [rbl_x - x_gc + k * SHIELD for k in (-1, 0, 1)] + [pre_vss - x_gc]))
+                              [rbl_x - x_gc + k * SHIELD for k in (-1, 0, 1)]
+                              + [pre_vss - x_gc, wbl_x - x_gc]))
 
     # ------------------------------------------------------------------
     # Rows: drivers to cells
@@ -1018,7 +1033,7 @@ def assemble(drawing, rows):
         core.label(net, "Metal4", x, data_rows[-1][cells].y("rbl"))
 
     # precharge clock
-    pch_p = pick(overlap(pre_p.span("pch"), sa_p.span("rst")), [rbl_p, rblr_p, pre_vss] + wblr_x,
+    pch_p = pick(overlap(pre_p.span("pch"), sa_p.span("rst")), [rbl_p, rblr_p, pre_vss, wbl_x] + wblr_x,
                  prefer=pch_dummy)
     core.column("pch_b", pch_dummy, [(row["dummy"], "rst") for row in data_rows], [y_pch])
     core.column("pch_b", pch_gc, [(row["dummy"], "rst") for row in ref_rows], [y_pch])

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests/tester_loop.sv", ROOT / "benches/tester.sv", ROOT / "rtl/sequencer.sv",
            ROOT / "rtl/sequencer_cells.sv", ROOT / "tests/timer_standin.sv"]
-PERIOD = 10000
+PERIOD = 12000
 ACCESS = 7500
 
 
@@ -125,7 +125,7 @@ def test_sequences(tmp_path):
 def test_wrong_reads_are_printed(tmp_path):
     log, figures, _ = run(tmp_path, "pattern", WRONG_ROW=6)
     assert figures["errors"] == 4
-    assert "wrong read at 305000 ps: row 6, level 2 written, 11 read" in log
+    assert "wrong read at 362000 ps: row 6, level 2 written, 11 read" in log
     assert len(re.findall(r"^wrong read at \d+ ps: row 6, level \d written, \d\d read$", log, re.M)) == 4
 
 

@@ -17,7 +17,7 @@ GRID_PS = 10
 RUNS = 3
 
 # the tester's own period around the accesses under test
-RATED_PS = 9000
+RATED_PS = 12000
 START_NS = 20
 
 ERRORS = re.compile(r"(?m)^errors\s*=\s*(\d+)\s*$")

@@ -31,7 +31,7 @@ BENCHES = {
         # Part p runs pass p alone. From part 1 on, every storage node starts
         # at the level that pass p - 1 leaves there, set by initial condition
         # in place of sixteen more writes.
-        "parts": [{"PART_MODEL": f"build/cosim/cosim_rtl_pattern_{part}.vvp", "PART_STOP": "410n",
+        "parts": [{"PART_MODEL": f"build/cosim/cosim_rtl_pattern_{part}.vvp", "PART_STOP": "490n",
                    "PART_PRESET": part} for part in range(4)],
         "holds": False,
     },
