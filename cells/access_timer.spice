@@ -129,19 +129,19 @@ xrun_late run_n    run_late               vdd  vss  timer_inv
 * row's word line stays up between the compares.
 * 0.35 ns  gap before the share
 * 0.6 ns   share settles; RSL falls
-* 0.8 ns   row and R12 word lines up into the precharge; the row's line
-*          carries the drawn row and is the later of the two
+* 0.4 ns   row and R12 word lines up into the precharge
 * 2.5 ns   compare 1
-* 0.3 ns   bitlines and latch precharged again
+* 1.2 ns   bitlines and latch precharged again; the drawn bitlines carry
+*          about 100 fF of wiring each and must be equal before compare 2
 * 0.7 ns   R23 or R01 word line up into the precharge
 * 2.5 ns   compare 2
 xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xr2  step1   lead1  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.8u
-xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=60u   cside=1.5u
+xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=15u   cside=1.5u
 xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 xstep3_n  step3    step3_n                vdd  vss  timer_inv
 xsecond   step3_n  margin   second        vdd  vss  timer_nor2
-xr5  second  lead2  run_late  vdd  vss  rise_delay  rlen=12u   cside=1.2u
+xr5  second  lead2  run_late  vdd  vss  rise_delay  rlen=70u   cside=1.2u
 xr6  lead2   step4  run_late  vdd  vss  rise_delay  rlen=40u   cside=2.0u
 xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
 

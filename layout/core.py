@@ -517,12 +517,14 @@ def ref_cell(drawing):
     return leaf(drawing, "ref_cell", order=CELL_ORDER, caps=["XCS"], first=CELL_TRACKS, full=True)
 
 
-# The dummy's tracks are as long as the cell's, so that RBL and RBLR carry
-# equal wiring: a shorter dummy left RBL 20 fF heavier than RBLR and every
-# compare leaning towards the reference.
+# The dummy's tracks are as long as the cell's and its bitline has the same
+# neighbours, so that RBL and RBLR carry equal wiring and the same kick from
+# the read word lines. The reset strobe's track lies far from the bitline:
+# sixteen dummies beside it coupled 30 fF of the precharge edge into RBLR.
 def dummy_cell(drawing):
     width = gc_cell(Drawing()).right
-    return leaf(drawing, "dummy_cell", full=True, width=width)
+    return leaf(drawing, "dummy_cell", full=True, width=width,
+                first=["mid", "rbl", "rwl", "vss", "", "rst"])
 
 
 def wwl_driver(drawing):
@@ -722,7 +724,9 @@ class Core:
         y = placed.y(pin)
         for x in sorted((snap(x1 + END + k * 0.005) for k in range(int((x2 - x1 - 2 * END) / 0.005) + 1)),
                         key=lambda x: abs(x - prefer)):
-            if self.free(net, pya.DBox(x - TRACK / 2, y - END, x + TRACK / 2, top + END)):
+            # a drop keeps clear of every other line, its own net's too, whose
+            # via onto the strap would sit too close
+            if self.free("", pya.DBox(x - TRACK / 2, y - END, x + TRACK / 2, top + END)):
                 self.column(net, x, [(placed, pin)], [top])
                 self.via("Via4", x, top)
                 return x
