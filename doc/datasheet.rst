@@ -686,8 +686,36 @@ Read bitlines             Metal4 between two VSS shields, equal length to the
                           periphery
 Reference and data cells  Same read devices, storage capacitor and
                           orientation; only the write transistor differs
-Segment capacitors        Unit plates side by side over their switches
+Segment capacitors        One plate each, side by side over their own
+                          precharge and share switches
 ========================  =====================================================
+
+The table below gives each drawn block's area and the capacitance of its own
+wiring, from Magic's extraction in signoff's pex check (signoff run of
+signoff/column_core.toml, checks drc, lvs and pex, 22 December 2026, commit
+8d53509). Every block and the whole core had zero DRC errors and matched its
+schematic.
+
+=============  ==========  ===========  ===========================
+Block          Area (um2)  Wiring (fF)  Placed
+=============  ==========  ===========  ===========================
+gc_cell        68.7        15.7         16 data rows
+ref_cell       73.3        18.2         3 reference rows
+dummy_cell     47.8        8.2          19 rows
+wwl_driver     446.7       47.4         16 data rows and 1 for WWLR
+rwl_driver     98.5        13.8         19 rows
+rsl_driver     622.6       114.0        16 data rows
+level_gen      1961.4      370.6        1
+ref_gen        1897.2      292.4        1
+bl_precharge   95.1        16.7         1
+sense_amp      3383.8      219.2        1
+column_core    71156.4     5023.3       the whole core
+=============  ==========  ===========  ===========================
+
+The core measures 210 by 339 um. Its drivers are not pitched to the cells:
+the row pitch is set by the source-line driver, and the sense
+amplifier and generators, which serve one column here, are wider than a
+column. doc/column_core.png shows the drawn core (make core-plot).
 
 signoff/column_core.toml (kind analog) checks every leaf and the whole core
 with the kit's KLayout DRC deck and with LVS against cells/column_core.spice,

@@ -392,12 +392,31 @@ designed, with its cause and the fix taken. Entries are grouped by block.
 
 8.7 Extracted read path leans against the data cell
    On the extracted column every compare with the cell above its reference
-   by about 100 mV or less reads 0 at tt (levels bench, 1.2 V: L2 at 0.85 V
+   by about 100 mV or less read 0 at tt (levels bench, 1.2 V: L2 at 0.85 V
    against R12 at 0.75 V, and L1 at 0.64 V against R01 at 0.54 V), while
    the same netlists simulated as schematics read all right. Before the
-   latch fires, RBLR falls faster than RBL although the cell is the stronger
-   side. RBL first carried 20 fF more wiring than RBLR (the dummy cell was
-   half as wide as the gain cell); the dummy now spans the cell's width and
-   the lines carry 94 and 99 fF, but the wrong reads remain. With only the
-   cells extracted, or only the read-row drivers, one to three compares still
-   go wrong, so the bias comes from both. Fix: pending.
+   latch fired, RBLR fell faster than RBL although the cell was the stronger
+   side. Two causes were found. The dummy cell's bitline track lay beside
+   its reset strobe, so the sixteen data-row dummies coupled 30 fF of the
+   precharge edge into RBLR (1.87 fF each), and the dummy was half as wide
+   as the gain cell, so RBL carried 20 fF more wiring. Fix: the dummy spans
+   the cell's width, its bitline has the cell's neighbours and the strobe's
+   track lies three pitches away (0.03 fF), and the lines now carry 94 and
+   99 fF. The first compare then read right.
+
+8.8 Second compare started from unequal bitlines
+   With the first fix in place, L2 against R23 still read 1 at tt. The lines
+   left compare 1 near 0 V and the 0.3 ns precharge between the compares
+   brought them back only to 0.55 V with the drawn wiring, RBL lower than
+   RBLR because the held row keeps its cell on RBL. Fix: the precharge
+   between the compares lasts 1.2 ns at ss (timer element r5), and the
+   precharge pair is 10 um wide.
+
+8.9 Reads returned wrong with every compare right
+   On the extracted core at fs, and in several mismatch samples at ss, every
+   compare decides on the right side, but the bits that the sequencer
+   registers are wrong (row 10's L2 read as 01 at fs), and in some ss samples
+   no read is made at all. The access timer is still a schematic, with its
+   own mismatch, and its read and write steps were lengthened for the drawn
+   core (sections 8.3 and 8.8), so the result capture and the start of an
+   access after a long one are suspected. Fix: pending.

@@ -18,6 +18,11 @@ from RC delay elements and returns the column to rest before the next edge.
 The sequencer is synthesisable SystemVerilog and acts in every bench, as RTL in
 ngspice's d_cosim or as sg13g2_stdcell cells at transistor level.
 
+The column core (cells, drivers, level and reference generators, precharge
+and sense amplifier) is drawn by one klayout.db script, layout/core.py, with
+the kit's PCells, and every column bench simulates the drawn leaves as
+extracted by signoff. The access timer is not drawn yet.
+
 ## Block diagram
 
 ```
@@ -103,16 +108,18 @@ specification that are not built yet are listed with their reasons in
 ## Sign-off
 
 The project needs the command `signoff`, which judges the benches, corners and
-limits; the project writes no runner or judge of its own. Its configuration is
-`signoff/domgain.toml`, which includes the locked limits in
-`signoff/domgain.limits.toml`. The last line of `signoff run` is its verdict, and
+limits; the project writes no runner or judge of its own. Its configurations
+are `signoff/domgain.toml`, which includes the locked limits in
+`signoff/domgain.limits.toml`, and `signoff/column_core.toml` (kind analog),
+which includes `signoff/column_core.limits.toml` and checks the drawn core's
+DRC, LVS and extraction and its levels row. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools of the kit
-(ngspice 45, Icarus Verilog, Yosys with read_slang, signoff) on the path and
+(ngspice 45, Icarus Verilog, Yosys with read_slang, KLayout, signoff) on the path and
 PDK_ROOT pointing at the kit:
 
 ```
@@ -122,7 +129,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make leakage`, `make calibrate` and `make allocation` remake the committed
 leakage tables, the levels recorded at tt and the generated allocation
-include. `bash .ci/run` is the CI entry point, and it
+include. `make layout` draws the core into build/gds, `make wires` remakes
+cells/core_wires.spice from it, `make core-plot` remakes doc/column_core.png,
+and `make crossings` runs the block benches at the crossed corners. `bash .ci/run` is the CI entry point, and it
 prints each bench's wall time.
 
 The CI run of 22 December 2026 at 18:05 took 33 minutes on 8 cores of this
@@ -137,7 +146,8 @@ wall time and each part's processor time.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file, and the generated cells/allocation.spice |
+| cells/ | one SPICE subcircuit a file, the generated cells/allocation.spice and cells/core_wires.spice |
+| layout/ | the klayout.db script that draws the column core (make layout) |
 | benches/ | ngspice decks, bench harnesses and the SystemVerilog testers |
 | rtl/, flow/ | the sequencer and its synthesis script |
 | python/domgain/ | allocation, measurements, netlist and stimulus tools; leakage tables in data/ |
