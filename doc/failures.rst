@@ -420,3 +420,17 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    own mismatch, and its read and write steps were lengthened for the drawn
    core (sections 8.3 and 8.8), so the result capture and the start of an
    access after a long one are suspected. Fix: pending.
+
+8.10 Whole core extracted leans against the data cell again
+   The leaves extracted one by one, with the lines between them as loads
+   from cells/core_wires.spice, read every compare right at tt and ss, but
+   the whole core extracted with its own routing (core_levels, CI run of
+   22 December 2026, commit 50b6bf5) reads L1 against R01 and L2 against R12
+   wrong at every corner, the same signature as section 8.7. The wire-load
+   include gives each line its capacitance to substrate only, so the
+   couplings of the core's routing onto RBL and RBLR (the precharge strobe,
+   the dummies' reset line and the word lines that cross the bitlines in the
+   assembly) are missing from the leaf-level benches. Fix: pending; the
+   core's routing is to be made symmetric about the folded pair, and the
+   leaf-level benches are to take the couplings from the whole core's
+   extraction.
