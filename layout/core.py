@@ -569,14 +569,17 @@ def sense_amp(drawing):
         first=["", "x", "", "xb", "", "*", "", "rbl", "fire", "rblr"], pairs=[(("x", "xb"), 2, "en")])
 
 
+def logic_groups(name):
+    """The kit gates of a generator, n devices and p devices."""
+    devices = devices_of(name)[1]
+    logic = [n for n in devices if n.startswith("x")]
+    return [[n for n in logic if devices[n].model.endswith(kind)] for kind in ("nmos", "pmos")]
+
+
 def level_gen(drawing):
     # the write bitline's devices meet at the edge between the n and p
     # groups, so that its own wiring stays short
-    ports, devices = devices_of("level_gen")
-    logic = [n for n in devices if n.startswith("x")]
-    return leaf(drawing, "level_gen", order=[
-        [n for n in logic if devices[n].model.endswith("nmos")],
-        [n for n in logic if devices[n].model.endswith("pmos")],
+    return leaf(drawing, "level_gen", order=logic_groups("level_gen") + [
         ["XNA", "XNB", "XCLR", "XNW", "XSBN", "XSAN"],
         ["XSAP", "XSBP", "XPW", "XPB", "XPA"]],
         caps=["XCA", "XCB"], first=["seg_a", "seg_b", "vss"], caps_from=2)
@@ -586,11 +589,7 @@ def ref_gen(drawing):
     # The reference lines' devices nest about the edge between their n and p
     # groups, so that the three lines stay short and all reach that edge,
     # where the core brings them in side by side.
-    ports, devices = devices_of("ref_gen")
-    logic = [n for n in devices if n.startswith("x")]
-    return leaf(drawing, "ref_gen", order=[
-        [n for n in logic if devices[n].model.endswith("nmos")],
-        [n for n in logic if devices[n].model.endswith("pmos")],
+    return leaf(drawing, "ref_gen", order=logic_groups("ref_gen") + [
         ["XN0", "XS0N", "XN1", "XS1N", "XFN", "XN2", "XS2N"],
         ["XS2P", "XFP", "XS1P", "XS0P", "XP2", "XP1", "XP0"]],
         caps=["XC0", "XC1", "XC2"], first=["div0", "div1", "div2", "vss"], caps_from=2)
