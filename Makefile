@@ -85,10 +85,16 @@ $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds &: layout/core.py $(LEAVES
 
 layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds
 
-# The core's wire loads are committed; this target remakes them.
-wires:
+# The core's wire loads are committed; this target remakes them from the
+# whole core's extraction less the leaves' own (python/domgain/core_wires.py).
+# Only the row lines over the columns that are not drawn come from the
+# layout script's geometric estimate.
+wires: venv
 	mkdir -p build/gds
-	$(CORE) -rd wires=cells/core_wires.spice
+	$(CORE) -rd wires=build/gds/wire_estimates.json
+	signoff extract signoff/column_core.toml --out build/signoff/wires --to build/wires
+	$(PYTHON) -m domgain.core_wires build/wires cells/column_core.spice build/gds/wire_estimates.json \
+	    cells/core_wires.spice
 
 core-plot:
 	mkdir -p build/gds doc

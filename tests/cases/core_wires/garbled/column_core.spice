@@ -1,0 +1,8 @@
+* core_wires test case: the core as extracted, with a garbled capacitance
+.subckt column_core rbl wbl vss
+C0 rbl vss 10f
+C1 rbl wbl 2e-15
+C2 rbl xa_inner 0.5f
+C3 wbl vss 4x
+X0 rbl vss cap_cmim l=40u w=40u
+.ends column_core

@@ -1,0 +1,7 @@
+* core_wires test case: leaf_a extracted without its pin wb
+.subckt leaf_a bl vss
+C0 bl vss 2e-15
+C1 bl wb 1f
+C2 bl inner 0.5f
+X0 inner vss cap_cmim l=4u w=4u
+.ends leaf_a
