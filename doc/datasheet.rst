@@ -699,7 +699,8 @@ Latch nodes x and xb      Lines mirrored about the latch's middle, the enable
 Footer pair               One device each side of the input pair, mirrored
 Precharge pair            Two fingers each, ABBA, the equaliser between, the
                           strobe's track between RBL and RBLR
-Read bitlines             Metal4 between two VSS shields, equal length to the
+Read bitlines             Metal5 at the same place in their own columns, one
+                          VSS line in Metal4 beside each, equal length to the
                           periphery
 Reference and data cells  Same read devices, storage capacitor and
                           orientation; only the write transistor differs

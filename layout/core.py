@@ -603,8 +603,8 @@ LEAVES = [gc_cell, ref_cell, dummy_cell, wwl_driver, rwl_driver, rsl_driver,
 # Column core
 # ----------------------------------------------------------------------------
 
-# Metal5 is kept off the MIM leaves, whose bottom plates are Metal5, and
-# Metal4 keeps clear of their via pads.
+# Metal5 keeps clear of the MIM plates and pads of the cells, whose bottom
+# plates are Metal5, and Metal4 keeps clear of their via pads.
 
 DATA_ROWS = 16
 REF_ROWS = 3
@@ -613,7 +613,8 @@ END = VIA / 2 + ENDCAP  # line past a via centre at its end
 PAD = 0.40            # Metal4 pad of a via stack
 SPACE = 0.21          # Metal3 to Metal5
 CLEAR = 0.62          # Metal4 pads and lines, centre to centre
-SHIELD = 0.50         # read bitline to its vss shields
+SHIELD = 1.00         # read bitline to its vss line
+BITLINE_CLEAR = 1.00  # read bitline to the cells' own Metal5
 PAIR = 1.00           # read bitlines to their centre in the periphery
 ROW_GAP = 0.60
 
@@ -868,26 +869,40 @@ def assemble(drawing, rows):
     # Column lines over the cells
     # ------------------------------------------------------------------
 
-    # RBL and RBLR are a folded pair, so both run in Metal4 between two vss
-    # shields and have the same length down to the periphery.
+    # RBL and RBLR are a folded pair. Each runs in Metal5 at the same place
+    # in its own column, RBL over the cells and RBLR over the dummies, with
+    # one vss line in Metal4 at the same offset beside it, so that the two
+    # see the same neighbours. Metal4 between close shields would put about
+    # 90 fF on each line.
     gc_pads = [x for xs in gc.points.values() for x in xs]
     ref_pads = [x for xs in ref.points.values() for x in xs]
-    cell_span = overlap(local(gc, "rbl"), local(gc, "vss"), local(dummy, "rbl", ref_dummy),
-                        local(dummy, "vss", ref_dummy))
-    rbl_x = snap(x_gc + pick(cell_span, gc_pads, prefer=cell_span[1], width=SHIELD))
-    dummy_span = overlap(local(dummy, "rbl"), local(dummy, "vss"), local(ref, "rbl"), local(ref, "vss"))
-    rblr_x = snap(x_dum + pick(dummy_span, ref_pads, prefer=dummy_span[0], width=SHIELD))
+    pads = gc_pads + ref_pads
+    span = overlap(local(gc, "rbl"), local(dummy, "rbl", ref_dummy), local(dummy, "rbl"), local(ref, "rbl"))
+    bitline = pick(span, pads, prefer=span[1])
+    for row in (gc, ref):
+        for plate in shapes_of(drawing, row.cell, "Metal5"):
+            if plate.left - BITLINE_CLEAR < bitline < plate.right + BITLINE_CLEAR:
+                raise RuntimeError("core.py: the read bitlines meet the Metal5 of " + row.cell.name)
+    span = overlap(local(gc, "vss"), local(dummy, "vss", ref_dummy), local(dummy, "vss"),
+                   local(ref, "vss"), local(ref, "rsl"))
+    shield = pick(span, pads + [bitline], prefer=bitline - SHIELD)
+    rbl_x, rblr_x = snap(x_gc + bitline), snap(x_dum + bitline)
+    shields = [snap(x_gc + shield), snap(x_dum + shield)]
     centre = snap((rbl_x + rblr_x) / 2)
     rbl_p, rblr_p = snap(centre - PAIR), snap(centre + PAIR)
 
-    taken = [rblr_x - x_dum + k * SHIELD for k in (-1, 0, 1)] + ref_pads
-    pch_dummy = snap(x_dum + pick(local(dummy, "rst"), taken))
-    taken.append(pch_dummy - x_dum)
+    # The precharge clock runs midway between the bitlines. Two reference
+    # write bitlines pass the periphery's bitline drops, one at the same
+    # distance outside each.
+    taken = [bitline, shield] + ref_pads
+    pch_dummy = snap(x_dum + pick(local(dummy, "rst"), taken, prefer=centre - x_dum))
+    taken += [pch_dummy - x_dum, rbl_p - x_dum, rblr_p - x_dum]
     wblr_x = []
-    for k in range(REF_ROWS):
-        wblr_x.append(snap(x_dum + pick(local(ref, "wbl"), taken)))
-        taken.append(wblr_x[-1] - x_dum)
-    wbl_x = snap(x_gc + pick(gc.track_x["wbl"], gc_pads + [rbl_x - x_gc - SHIELD]))
+    for prefer in [centre - 2 * PAIR, centre + 2 * PAIR] + [None] * (REF_ROWS - 2):
+        x = pick(local(ref, "wbl"), taken, prefer=None if prefer is None else prefer - x_dum)
+        wblr_x.append(snap(x_dum + x))
+        taken.append(x)
+    wbl_x = snap(x_gc + pick(gc.track_x["wbl"], gc_pads + [shield]))
 
     # ------------------------------------------------------------------
     # Periphery places
@@ -899,10 +914,10 @@ def assemble(drawing, rows):
     x_ref = snap(sum(wblr_x) / REF_ROWS - middle(wblr_span))
     x_level = snap(x_ref + bb(refgen).left - 1.5 - bb(level).right)
 
-    y_strap = low - 0.6
+    y_pair = low - 0.6
+    y_strap = y_pair - CLEAR
     y_pch = y_strap - CLEAR
-    y_pair = y_pch - CLEAR
-    y_pre = y_pair - 0.6 - bb(pre).top
+    y_pre = y_pch - 0.6 - bb(pre).top
     y_sa = y_pre + bb(pre).bottom - 0.8 - bb(sa).top
     y_wbl = y_sa + bb(sa).bottom - 0.6
     y_gen = y_wbl - 0.6
@@ -912,8 +927,7 @@ def assemble(drawing, rows):
     ref_p = core.place("ref_gen", x_ref, y_gen - bb(refgen).top)
     pre_vss = middle(pre_p.span("vss"))
     pch_gc = snap(x_gc + pick(local(dummy, "rst", ref_dummy),
-                              [rbl_x - x_gc + k * SHIELD for k in (-1, 0, 1)]
-                              + [pre_vss - x_gc, wbl_x - x_gc]))
+                              [bitline, shield, pre_vss - x_gc, wbl_x - x_gc]))
 
     # ------------------------------------------------------------------
     # Rows: drivers to cells
@@ -980,9 +994,12 @@ def assemble(drawing, rows):
     core.via("Via3", x_jog, xwwlr.y("wwl"))
     core.vline("wwlr", "Metal4", x_jog, xwwlr.y("wwl"), y_top)
     core.via("Via4", x_jog, y_top)
-    core.hline("wwlr", "Metal5", x_jog, x_wwlr, y_top)
-    core.rect("wwlr", "Metal4", x_wwlr - PAD / 2, y_top - PAD / 2, x_wwlr + PAD / 2, y_top + PAD / 2)
-    core.via("Via4", x_wwlr, y_top)
+    # RBL blocks Metal5 here, so the last step to the line passes under it
+    # in Metal4, between RBL and its vss line.
+    x_under = snap((shields[0] + rbl_x) / 2)
+    core.hline("wwlr", "Metal5", x_jog, x_under, y_top)
+    core.via("Via4", x_under, y_top)
+    core.hline("wwlr", "Metal4", x_under, x_wwlr, y_top)
     core.vline("wwlr", "Metal4", x_wwlr, ref_rows[0]["cell"].y("wwl"), y_top)
     core.label("wwlr", "Metal4", x_wwlr, ref_rows[0]["cell"].y("wwl"))
     core.stack("vhv_ref", wwl_x["vhv_data"], xwwlr.y("vhv"), ())
@@ -1009,27 +1026,26 @@ def assemble(drawing, rows):
     line("vdd_rsl", rsl_x["vdd_rsl"], [(row["rsl"], "vdd") for row in data_rows])
 
     # vss lines and read bitline shields
-    shields = [rbl_x - SHIELD, rbl_x + SHIELD, rblr_x - SHIELD, rblr_x + SHIELD]
     vss_x = [wwl_x["vss"], rwl_x["vss"], rsl_x["vss"]] + shields
     core.column("vss", wwl_x["vss"], [(row["wwl"], "vss") for row in data_rows] + [(xwwlr, "vss")], [y_strap])
     core.column("vss", rwl_x["vss"], [(row["rwl"], "vss") for row in data_rows + ref_rows], [y_strap])
     core.column("vss", rsl_x["vss"], [(row["rsl"], "vss") for row in data_rows], [y_strap])
-    for x in shields[:2]:
-        core.column("vss", x, [(row["cell"], "vss") for row in data_rows]
-                    + [(row["dummy"], "vss") for row in ref_rows], [y_strap])
-    for x in shields[2:]:
-        core.column("vss", x, [(row["dummy"], "vss") for row in data_rows]
-                    + [(row["cell"], "vss") for row in ref_rows], [y_strap])
+    core.column("vss", shields[0], [(row["cell"], "vss") for row in data_rows]
+                + [(row["dummy"], "vss") for row in ref_rows], [y_strap])
+    core.column("vss", shields[1], [(row["dummy"], "vss") for row in data_rows]
+                + [(row["cell"], "vss") for row in ref_rows], [y_strap])
     for row in ref_rows:
-        core.tap(row["cell"], "rsl", shields[2])
+        core.tap(row["cell"], "rsl", shields[1])
     core.label("vss", "Metal4", shields[0], data_rows[-1]["cell"].y("vss"))
 
     # read bitlines, each stepped in by the same length
     for net, x, x_p, cells, dummies in (("rbl", rbl_x, rbl_p, "cell", "dummy"),
                                         ("rblr", rblr_x, rblr_p, "dummy", "cell")):
         taps = [(row[cells], "rbl") for row in data_rows] + [(row[dummies], "rbl") for row in ref_rows]
-        core.column(net, x, taps, [y_pair])
-        core.via("Via4", x, y_pair)
+        for placed, pin in taps:
+            core.tap(placed, pin, x)
+            core.stack(net, x, placed.y(pin), ("Via4",))
+        core.vline(net, "Metal5", x, y_pair, max(placed.y(pin) for placed, pin in taps))
         core.hline(net, "Metal5", x, x_p, y_pair)
         core.via("Via4", x_p, y_pair)
         core.column(net, x_p, [(pre_p, net), (sa_p, net)], [y_pair])
