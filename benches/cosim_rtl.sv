@@ -8,7 +8,7 @@
 // vlnggen reorders ports, so the column side is one vector each way.
 module domgain_cosim_rtl #(
     parameter         PROGRAM       = "pattern",
-    parameter integer PERIOD_PS     = 10000,
+    parameter integer PERIOD_PS     = 12000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,

@@ -9,7 +9,7 @@
 // pins are tied off, so the tester's own verdicts mean nothing here.
 module domgain_stimulus #(
     parameter         PROGRAM       = "retention",
-    parameter integer PERIOD_PS     = 10000,
+    parameter integer PERIOD_PS     = 12000,
     parameter integer START_PS      = 20000,
     parameter integer FIRST_PASS    = 0,
     parameter integer LAST_PASS     = 3,

@@ -426,11 +426,31 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    from cells/core_wires.spice, read every compare right at tt and ss, but
    the whole core extracted with its own routing (core_levels, CI run of
    22 December 2026, commit 50b6bf5) reads L1 against R01 and L2 against R12
-   wrong at every corner, the same signature as section 8.7. The wire-load
-   include gives each line its capacitance to substrate only, so the
-   couplings of the core's routing onto RBL and RBLR (the precharge strobe,
-   the dummies' reset line and the word lines that cross the bitlines in the
-   assembly) are missing from the leaf-level benches. Fix: pending; the
-   core's routing is to be made symmetric about the folded pair, and the
-   leaf-level benches are to take the couplings from the whole core's
-   extraction.
+   wrong at every corner. The wire-load include was a geometric estimate,
+   area and perimeter to substrate, and it gave about a fifth of what the
+   whole core's extraction puts on the lines (RBL 16 against 92 fF of
+   routing, the row word lines 5 against 16 fF), because the side coupling
+   to the vss shields and to the neighbouring lines was missing. The leaf
+   benches therefore wrote and read a lighter column than the one drawn.
+   Fix: make wires now takes each line's wiring from the whole core's
+   extraction less the leaves' own (python/domgain/core_wires.py), and the
+   levels are calibrated on those loads.
+
+8.11 Read bitlines slowed by their shields
+   With the real wiring loads, RBL and RBLR carried about 180 fF each, 98 fF
+   of it to the two vss shields that ran beside each line in Metal4 at
+   0.5 um. At ss the first compare then decided at the end of its window and
+   bit 1 was not captured (core_levels at ss, L2 and L3 read as 01). Fix:
+   both bitlines run in Metal5 over their own column, with one vss line in
+   Metal4 1 um beside each, which brings the lines to 114 and 104 fF. The
+   precharge strobe runs midway between the pair, so the routing adds
+   within 0.5 fF of the same coupling to each line.
+
+8.12 Column benches clocked at 10 ns
+   The rated period was raised to 12 ns in the tester and the cycle search,
+   but the three d_cosim tops (cosim_rtl, cosim_cells and stimulus) still
+   passed their own default of 10 ns to the tester, so the pattern, levels,
+   retention, disturb and power benches ran at 10 ns. At ss a write of about
+   11 ns then overran its period and the next read was started as a write
+   or not at all (section 8.9). The unit tests run the tester on its own at
+   12 ns and did not see it. Fix: the tops default to 12 ns.
