@@ -147,3 +147,16 @@ def test_unknown_program_is_an_error(tmp_path):
     log, figures, _ = run(tmp_path, "patern")
     assert figures["errors"] == 1
     assert "unknown program" in log
+
+
+# ----------------------------------------------------------------------------
+# Tops
+# ----------------------------------------------------------------------------
+
+def test_every_top_clocks_the_tester_at_the_rated_period():
+    tester = (ROOT / "benches/tester.sv").read_text()
+    rated = int(re.search(r"localparam integer RATED_PS\s*=\s*(\d+);", tester).group(1))
+    tops = ["benches/cosim_rtl.sv", "benches/cosim_cells.sv", "benches/stimulus.sv"]
+    for top in tops:
+        found = re.findall(r"parameter integer PERIOD_PS\s*=\s*(\d+),", (ROOT / top).read_text())
+        assert found == [str(rated)], f"{top} clocks the tester at {found} ps, not {rated}"
