@@ -64,6 +64,9 @@ aadc [ rest bit1 bit0 ] [ rest_d bit1_d bit0_d ] logic_in
 * Column and the other fifteen columns
 * ----------------------------------------------------------------------------
 
+* 1 adds the core's wiring as loads, for the leaves extracted one by one
+.param column_wiring = 1
+
 xcol sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
 + sel14 sel15 go write_en margin_en t1 t2 t3 vref_force rest bit1 bit0 wwl0
 + wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14
@@ -71,7 +74,7 @@ xcol sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
 + rwl12 rwl13 rwl14 rwl15 rwlr0 rwlr1 rwlr2 rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6
 + rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 wbl vdd_timer vdd_ctl
 + vdd_wwl vhv_data vhv_ref vdd_rwl vdd_rsl vdd_level vdd_ref vdd_pre vdd_sa 0
-+ column
++ column  wiring={column_wiring}
 
 * The other columns' precharge strobe is a copy on their own supply, so
 * their strobe load counts against neither this column's driver nor power.

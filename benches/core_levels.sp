@@ -15,6 +15,9 @@ vlevel  level  0  pwl(0 0 10n {vdd})
 
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/column_rtl.sp
+* the whole core's extraction holds its own wiring, so the column adds
+* only the row lines over the other columns and the timer's strobes
+.param column_wiring = 0
 
 .control
 save sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

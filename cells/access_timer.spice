@@ -130,32 +130,35 @@ xrun_late run_n    run_late               vdd  vss  timer_inv
 * 0.35 ns  gap before the share
 * 0.6 ns   share settles; RSL falls
 * 0.4 ns   row and R12 word lines up into the precharge
-* 2.5 ns   compare 1
-* 1.2 ns   bitlines and latch precharged again; the drawn bitlines carry
-*          about 100 fF of wiring each and must be equal before compare 2
+* 2.6 ns   compare 1; the extracted sense amplifier decides L2 against
+*          R12 about 1.9 ns after the precharge lets go at ss
+* 1.8 ns   bitlines and latch precharged again; the drawn bitlines carry
+*          about 110 fF each and must be equal before compare 2, and at ss
+*          1.1 ns left RBL 21 mV above RBLR
 * 0.7 ns   R23 or R01 word line up into the precharge
-* 2.5 ns   compare 2
+* 2.6 ns   compare 2
 xr1  read0   step1  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
 xr2  step1   lead1  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.8u
 xr3  lead1   step2  run_late  vdd  vss  rise_delay  rlen=15u   cside=1.5u
-xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
+xr4  step2   step3  run_late  vdd  vss  rise_delay  rlen=155u  cside=3.0u
 xstep3_n  step3    step3_n                vdd  vss  timer_inv
 xsecond   step3_n  margin   second        vdd  vss  timer_nor2
-xr5  second  lead2  run_late  vdd  vss  rise_delay  rlen=70u   cside=1.2u
+xr5  second  lead2  run_late  vdd  vss  rise_delay  rlen=110u  cside=1.2u
 xr6  lead2   step4  run_late  vdd  vss  rise_delay  rlen=40u   cside=2.0u
-xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=122u  cside=3.0u
+xr7  step4   step5  run_late  vdd  vss  rise_delay  rlen=155u  cside=3.0u
 
 * write steps (delays at ss), set for the drawn word-line driver, which
 * takes 2.3 ns to 90 % of VHV and 1.4 ns to fall at ss
 * 2.8 ns  segments precharged, word line up, node erased
 * 0.3 ns  gap before the share
-* 1.5 ns  node settles to the shared level
+* 2.5 ns  node settles to the shared level; through the hv write device
+*         at ss the node settles with a time constant of about 1 ns
 * 2.0 ns  word line falls with the share held
 * 0.2 ns  gap before the clear
 * 0.4 ns  write bitline cleared
 xw1  write0  wstep1  run_late  vdd  vss  rise_delay  rlen=180u  cside=2.8u
 xw2  wstep1  wstep2  run_late  vdd  vss  rise_delay  rlen=60u   cside=2.0u
-xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=100u  cside=2.8u
+xw3  wstep2  wstep3  run_late  vdd  vss  rise_delay  rlen=170u  cside=2.8u
 xw4  wstep3  wstep4  run_late  vdd  vss  rise_delay  rlen=135u  cside=2.8u
 xw5  wstep4  wstep5  run_late  vdd  vss  rise_delay  rlen=10u   cside=1.2u
 xw6  wstep5  wstep6  run_late  vdd  vss  rise_delay  rlen=30u   cside=1.5u

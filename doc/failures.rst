@@ -427,14 +427,19 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    the whole core extracted with its own routing (core_levels, CI run of
    22 December 2026, commit 50b6bf5) reads L1 against R01 and L2 against R12
    wrong at every corner. The wire-load include was a geometric estimate,
-   area and perimeter to substrate, and it gave about a fifth of what the
+   area and perimeter to substrate, and it gave as little as a fifth of what the
    whole core's extraction puts on the lines (RBL 16 against 92 fF of
    routing, the row word lines 5 against 16 fF), because the side coupling
    to the vss shields and to the neighbouring lines was missing. The leaf
    benches therefore wrote and read a lighter column than the one drawn.
+   The whole-core bench, on the other hand, added the same wire loads a
+   second time on top of the extraction, which holds them already, so it
+   wrote the data levels about 45 mV low at tt and slowed the bitlines.
    Fix: make wires now takes each line's wiring from the whole core's
-   extraction less the leaves' own (python/domgain/core_wires.py), and the
-   levels are calibrated on those loads.
+   extraction less the leaves' own (python/domgain/core_wires.py), the
+   whole-core bench sets the column's wiring parameter to 0 so that only
+   the row lines over the other columns and the timer's strobes are added,
+   and the levels are calibrated on the leaf benches with those loads.
 
 8.11 Read bitlines slowed by their shields
    With the real wiring loads, RBL and RBLR carried about 180 fF each, 98 fF
