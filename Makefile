@@ -83,7 +83,19 @@ $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds &: layout/core.py $(LEAVES
 	mkdir -p build/gds
 	$(CORE)
 
-layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds
+# Magic extracts each finger as a device of its own; the benches simulate the
+# extraction with the parallel fingers of each device merged, which halves
+# the core's device count (python/domgain/merge_fingers.py).
+MERGED := $(LEAVES:%=build/merged/%.spice) build/merged/column_core.spice
+
+$(MERGED) &: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds python/domgain/merge_fingers.py | $(PYTHON)
+	mkdir -p build/merged
+	signoff extract layout/extract.toml --out build/signoff/extract --to build/extract
+	for cell in $(LEAVES) column_core; do \
+	    $(PYTHON) -m domgain.merge_fingers build/extract/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds $(MERGED)
 
 # The core's wire loads are committed; this target remakes them from the
 # whole core's extraction less the leaves' own (python/domgain/core_wires.py).
