@@ -418,8 +418,15 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    registers are wrong (row 10's L2 read as 01 at fs), and in some ss samples
    no read is made at all. The access timer is still a schematic, with its
    own mismatch, and its read and write steps were lengthened for the drawn
-   core (sections 8.3 and 8.8), so the result capture and the start of an
-   access after a long one are suspected. Fix: pending.
+   core (sections 8.3 and 8.8). Two causes were found. The benches ran at
+   10 ns (section 8.12), so a slow write overran its period and the next
+   read started late or as a write. And at ss the extracted sense amplifier
+   decided L2 against R12 about 1.9 ns into a 2.1 ns compare, so bit 1's
+   latch closed before the decision reached it and compare 2 took R01 in
+   place of R23. Fix: the benches run at 12 ns, both compares last about
+   2.6 ns at ss (timer elements r4 and r7), the precharge between them
+   1.8 ns (r5), and the write share 2.5 ns (w3), because at ss the storage
+   node still rose by 40 mV a ns when the word line fell.
 
 8.10 Whole core extracted leans against the data cell again
    The leaves extracted one by one, with the lines between them as loads
@@ -434,7 +441,7 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    benches therefore wrote and read a lighter column than the one drawn.
    The whole-core bench, on the other hand, added the same wire loads a
    second time on top of the extraction, which holds them already, so it
-   wrote the data levels about 45 mV low at tt and slowed the bitlines.
+   wrote L1 and L2 60 and 80 mV low at tt and slowed the bitlines.
    Fix: make wires now takes each line's wiring from the whole core's
    extraction less the leaves' own (python/domgain/core_wires.py), the
    whole-core bench sets the column's wiring parameter to 0 so that only
@@ -444,8 +451,7 @@ designed, with its cause and the fix taken. Entries are grouped by block.
 8.11 Read bitlines slowed by their shields
    With the real wiring loads, RBL and RBLR carried about 180 fF each, 98 fF
    of it to the two vss shields that ran beside each line in Metal4 at
-   0.5 um. At ss the first compare then decided at the end of its window and
-   bit 1 was not captured (core_levels at ss, L2 and L3 read as 01). Fix:
+   0.5 um, and the whole-core bench counted them twice (section 8.10). Fix:
    both bitlines run in Metal5 over their own column, with one vss line in
    Metal4 1 um beside each, which brings the lines to 114 and 104 fF. The
    precharge strobe runs midway between the pair, so the routing adds
@@ -459,3 +465,15 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    11 ns then overran its period and the next read was started as a write
    or not at all (section 8.9). The unit tests run the tester on its own at
    12 ns and did not see it. Fix: the tops default to 12 ns.
+
+8.13 Pattern and retention benches past their time-outs
+   At the 12 ns period, with every bench of the configuration started at
+   once, the pattern and retention parts outnumbered the cores three to one,
+   and each part ran for more than the benches' 40-minute time-out (signoff
+   run in a clean clone, 23 December 2026, commit 2407ae2). Each extracted
+   finger was simulated as a device of its own: the 33 fingers of each
+   source-line driver's wide half alone were a quarter of the column's
+   devices. Fix: make layout merges the parallel fingers of each device in
+   the extraction (python/domgain/merge_fingers.py), which halves the
+   core's device count, and the long benches have time-outs of 60 to 100
+   minutes.

@@ -60,7 +60,7 @@ datasheet, section 2.
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | one rising edge per access, 10 ns rated period |
+| CLK | in | one rising edge per access, 12 ns rated period |
 | RST_N | in | asynchronous reset, active low, clears every output |
 | REQ, WE | in | request and write enable, sampled at every rising edge |
 | ADDR[3:0], WDATA[1:0], MARGIN | in | row, write data, margin mode |
