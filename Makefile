@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pattern test unit signoff venv logic cosim layout wires core-plot leakage allocation calibrate plots crossings clean
+.PHONY: all pattern test unit signoff venv logic cosim layout merged wires core-plot leakage allocation calibrate plots crossings clean
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cells.sv
@@ -95,7 +95,11 @@ $(MERGED) &: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds python/domgai
 	    $(PYTHON) -m domgain.merge_fingers build/extract/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds $(MERGED)
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/column_core.gds
+
+# apart from layout, so that a planted layout fault builds and is left to
+# the sign-off's own LVS, while signoff extract refuses to write it
+merged: $(MERGED)
 
 # The core's wire loads are committed; this target remakes them from the
 # whole core's extraction less the leaves' own (python/domgain/core_wires.py).
@@ -116,13 +120,13 @@ core-plot:
 # Benches
 # ----------------------------------------------------------------------------
 
-pattern: venv logic cosim layout
+pattern: venv logic cosim layout merged
 	signoff sim signoff/domgain.toml pattern --corner tt
 
 # The leakage tables and the allocation are committed; these targets remake them.
 DATA := python/domgain/data
 
-leakage: venv
+leakage: venv layout merged
 	mkdir -p $(DATA)
 	signoff sim signoff/domgain.toml leakage --corner ff --at vdd=1.08,1.32
 	cp build/signoff/domgain.sim.leakage/spec/leakage/ff_vdd_1.08/leakage.json $(DATA)/leakage_ff_1v08.json
@@ -147,7 +151,7 @@ allocation: venv
 # Records the levels that the present sizes write at tt; the next make
 # allocation trims each size by it. The pattern may read wrong while the
 # sizes are off, so its verdict does not stop the recording.
-calibrate: venv logic cosim layout
+calibrate: venv logic cosim layout merged
 	-signoff sim signoff/domgain.toml pattern --corner tt
 	$(PYTHON) -m domgain.written build/signoff/domgain.sim.pattern/spec/pattern/tt/command.log \
 	    cells/allocation.spice $(DATA)/written_tt.json
@@ -170,7 +174,7 @@ CROSSING_BENCHES := drivers timer wwl_startup sense_dev cell_read levels
 
 define crossing_run
 .PHONY: crossing_$(1)_$(2)
-crossing_$(1)_$(2): venv logic cosim layout
+crossing_$(1)_$(2): venv logic cosim layout merged
 	signoff sim benches/crossings.toml $(1) --corner $(2) --out build/crossings/$(1)_$(2)
 endef
 
@@ -185,7 +189,7 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=crossing_$(bench)_%
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv logic cosim layout
+signoff: venv logic cosim layout merged
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -533,16 +533,26 @@ list); the other three crossings were not run again on the drawn core.
 6 Timing
 ========
 
-With the drawn core the rated period is 12 ns, the rows' limit: the drawn
-word-line driver lengthened the write by about 1.3 ns at ss and the drawn
-bitlines the read by about 0.9 ns (domgain design failures, sections 8.3 and
-8.8). The rest of this section describes the schematic column before the
-core was drawn, whose rated period was 10 ns: the pattern passed there at
-every corner and the 40 mismatch samples at ss, with the sequencer as RTL. The cycle
-bench, with the sequencer as cells, searches the shortest period at ss with
-three runs each: reads failed at 9.0 and 9.75 ns and passed at 10.5 ns, and
-writes failed at 9.0 ns and passed at 9.75 ns. With the sequencer as cells
-the read at 10 ns itself is therefore not shown; the rows' limit is 12 ns.
+With the drawn core the rated period is 12 ns, the rows' limit. At ss the
+compares last about 2.6 ns, the precharge between them 1.8 ns and the write
+share 2.5 ns, because the extracted sense amplifier decides later and the
+storage node settles more slowly through the write device than on the
+schematic (domgain design failures, section 8.9). In the pattern bench at
+ss with the fingers merged (`signoff sim signoff/domgain.toml pattern
+--corner ss`, 23 December 2026, commit 8ee1112), a write takes 10.7 ns and a
+read 10.8 ns from the rising CLK edge to rest, and all 64 reads came back
+right with decisions at most 1.52 ns into windows of 2.69 ns. The cycle
+search with the sequencer as cells found no period up to 12 ns at ss (signoff
+run in a clean clone, 23 December 2026, commit 2407ae2): at 12.0 ns the
+read of row 10's L2 came back 01, so read_cycle and write_cycle are listed
+in signoff/pending.
+
+The rest of this section describes the schematic column before the core was
+drawn, whose rated period was 10 ns: the pattern passed there at every
+corner and the 40 mismatch samples at ss, with the sequencer as RTL. The
+cycle bench, with the sequencer as cells, searched the shortest period at ss
+with three runs each: reads failed at 9.0 and 9.75 ns and passed at 10.5 ns,
+and writes failed at 9.0 ns and passed at 9.75 ns.
 The table below gives, from the pattern runs of section 5, the time from a
 rising CLK edge to the fall of rest (the timer running) and to its rise (the
 column back at rest).
