@@ -775,58 +775,65 @@ RWL, each row       14.5         driver, cell, dummy
 -----------------------------
 
 The table below gives the levels bench, one write and one read of each level,
-on the drawn core. The whole-core figures come from the core_levels row of a
-signoff run of signoff/column_core.toml in a clean clone (23 December 2026,
-commit 2407ae2), which simulates the whole core extracted with its own
-routing, the column adding only the row lines over the other fifteen columns
-and the timer's strobe loads. The leaf-level figures come from `signoff sim
-signoff/domgain.toml levels --samples 0` runs at the same state (tt and ss),
-on the read-path column with the leaves extracted one by one and the core's
-lines loaded from cells/core_wires.spice. Both ran with Magic's netlists,
-one device a finger, before the fingers were merged (section 9.2).
+on the whole core extracted with its own routing, the column adding only the
+row lines over the other fifteen columns and the timer's strobe loads. The
+first figures come from the core_levels row of the CI run `bash .ci/run` of
+23 December 2026 at 05:42 in a clean clone (commit 31e96d5), with the
+fingers merged (section 9.2). The second come from a signoff run of
+signoff/column_core.toml in a clean clone at commit 2407ae2, the same
+design simulated with Magic's netlist, one device a finger.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Whole core: reads wrong of 8, smallest margin, slowest decision in
-       its window
-     - Leaves extracted: reads wrong of 8, smallest margin
+     - Merged netlist: reads wrong of 8, smallest margin, slowest decision
+       in its window
+     - Magic's netlist: reads wrong of 8, smallest margin
    * - tt, 1.20 V
-     - 0, 68.8 mV, 1.02 ns in 2.07 ns
-     - 0, 77.1 mV
+     - 0, 81.9 mV, 1.01 ns in 2.07 ns
+     - 0, 68.8 mV
    * - ss, 1.08 V
-     - 0, 15.5 mV, 1.59 ns in 2.69 ns
-     - 0, 60.3 mV (before the last calibration of the levels)
+     - 0, 38.9 mV, 1.56 ns in 2.69 ns
+     - 0, 15.5 mV
    * - ff, 1.32 V
-     - 0, 82.0 mV, 0.80 ns in 1.71 ns
-     - not run
+     - 0, 91.6 mV, 0.79 ns in 1.71 ns
+     - 0, 82.0 mV
    * - sf, 1.08 V
-     - 0, 59.5 mV, 1.25 ns in 2.08 ns
-     - not run
+     - 0, 64.9 mV, 1.23 ns in 2.08 ns
+     - 0, 59.5 mV
    * - fs, 1.08 V
-     - 0, 25.2 mV, 1.51 ns in 2.36 ns
-     - not run
+     - 0, 54.4 mV, 1.42 ns in 2.36 ns
+     - 0, 25.2 mV
 
-The smallest margin at ss is L1 against R12: at ss the R12 reference sits
-lower against VDD than at tt (0.593 VDD against 0.619), while the data levels
-keep their place. The 40 mismatch samples of the mismatch_read row at ss, on
-the leaf-level column, read every level right, with smallest margins of 12.8
-to 67.5 mV (signoff run of signoff/domgain.toml in the same clean clone).
+With Magic's netlist the smallest margin at ss is L1 against R12: there the
+R12 reference sits lower against VDD than at tt (0.593 VDD against 0.619),
+while the data levels keep their place. The 40 mismatch samples of the
+mismatch_read row at ss, on the leaf-level column, read every level right,
+with smallest margins of 37.2 to 67.9 mV in the CI run (12.8 to 67.5 mV with
+Magic's netlist at commit 2407ae2).
 
 9.2 Simulated netlist
 ---------------------
 
 Magic extracts every finger of a multi-finger device as a device of its own.
-make layout merges the parallel fingers of each device back into one device
+make merged joins the parallel fingers of each device back into one device
 of ng fingers, with the junction areas and perimeters summed
 (python/domgain/merge_fingers.py), and both configurations simulate that
 netlist through their extracted key; signoff checks it against the schematic
 and against Magic's capacitance. It halves the whole core's device count
 (1618 to 845), because the wide half of each source-line driver has 33
-fingers. The levels bench at tt gave the same figures within 0.3 mV of
-margin and 16 ps of decision time with either netlist (77.1 against 76.9 mV,
-0.99 against 0.97 ns).
+fingers. On the leaf-level column the levels bench at tt gave the same
+figures within 0.3 mV of margin and 16 ps of decision time with either
+netlist (77.1 against 76.9 mV, 0.99 against 0.97 ns). On the whole core at
+ss the two differ more: the smallest margin was 15.5 mV with Magic's
+netlist (clean-clone run at commit 2407ae2) and 38.9 mV with the merged one
+(CI run at commit 31e96d5), and the levels at the first compare came 13 to
+57 mV lower with the merged one. With Magic's netlist the read source line
+of the whole core fell about 0.2 ns later against the compare than on the
+leaf-level column, so the first compare caught the storage nodes before
+the source line pulled them down. The cause of that delay is not found yet,
+and the difference is listed in signoff/pending (merged_netlist_ss).
 
 10 Open items
 =============

@@ -473,7 +473,7 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    run in a clean clone, 23 December 2026, commit 2407ae2). Each extracted
    finger was simulated as a device of its own: the 33 fingers of each
    source-line driver's wide half alone were a quarter of the column's
-   devices. Fix: make layout merges the parallel fingers of each device in
+   devices. Fix: make merged joins the parallel fingers of each device in
    the extraction (python/domgain/merge_fingers.py), which halves the
    core's device count, and the long benches have time-outs of 60 to 100
    minutes.

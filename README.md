@@ -69,37 +69,43 @@ datasheet, section 2.
 
 ## Results
 
-The table lists each row of the specification and the project's own rows with
-its latest figure. Every figure comes from the schematic (no layout is drawn
-yet), with estimated wire loads and the other fifteen columns as row-line
-loads. All were made by the CI run `bash .ci/run` of 22 December 2026 at 18:05 in
-a clean clone (33 minutes on 8 cores), whose table and values signoff leaves
-in build/signoff/domgain/spec/.
+The table lists each row of the specification and the project's own rows
+with two figures. The first comes from the drawn core, its leaves extracted
+with their parallel fingers merged and the lines between them loaded from
+the whole core's extraction, and was made by the CI run `bash .ci/run` of
+23 December 2026 at 05:42 in a clean clone (commit 31e96d5), unless the
+figure names another run. The second is the schematic column's figure from
+the CI run of 22 December 2026 at 18:05 (commit 7588dc6), before the core
+was drawn, when the rated period was 10 ns. signoff leaves each run's table
+and values in build/signoff/domgain/spec/.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| pattern_typical: cells read wrong | 0 | 0 of 64 reads, worst margin 50.0 mV | tt | met |
-| pattern_corners: cells read wrong | 0 | 0 at every corner, worst margin 40.1 mV (fs) | tt ss ff sf fs | met |
-| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 50.3 mV) and at 1.32 V (57.9 mV) | ff, 85 C | met |
-| retention_60us (stretch) | 0 | 0 at 1.08 V and at 1.32 V | ff, 85 C | met |
-| mismatch_read: levels read wrong, 40 samples | 0 | 0 in every sample, margins 40.3 to 46.5 mV, slowest decision 1.33 ns in windows of 2.09 ns or more | ss | met |
-| sa_offset_r01, sigma | 12 mV | 4.80 mV | ss | met |
-| sa_offset_r12, sigma | 12 mV | 1.36 mV | ss | met |
-| sa_offset_r23, sigma | 12 mV | 2.60 mV | ss | met |
-| read_cycle | 12 ns | 10.5 ns (9.75 ns failed) | ss | met |
-| write_cycle | 12 ns | 9.75 ns (9.0 ns failed) | ss | met |
-| power, all rails, 20 MHz | 40 uW | 68.2 uW | tt | missed |
-| read_0v96 (stretch) | 0 | 0, margin 39.6 mV | tt, 0.96 V | met |
-| read_disturb (own): reads of one row within 30 us | 600 | 1521 (0.165 mV a read at L3) | ff, 85 C, 1.32 V | met |
-| capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.52 ns | ff (worst) | met |
-| allocation_gain (stretch) | none | not measured, no model yet | ff | open |
-| model_drift | 15 % | not measured, no model yet | | open |
-| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | not measured, not built yet | | open |
+| Row | Limit | Drawn core, extracted | Schematic | Corner | Status |
+|---|---|---|---|---|---|
+| pattern_typical: cells read wrong | 0 | 0 of 64 reads, margin 75.6 mV | 0 of 64, margin 50.0 mV | tt | met |
+| pattern_corners: cells read wrong | 0 | 0 of 64 at each corner, margins 34.0 (ss), 80.1 (ff), 77.5 (sf), 50.0 mV (fs) | 0 at each corner, margins 42.0 to 51.4 mV | ss ff sf fs | met |
+| retention_30us: levels read wrong after 30 us | 0 | 0 at 1.08 V (margin 68.3 mV) and at 1.32 V (77.3 mV) | 0, margins 50.3 and 57.9 mV | ff, 85 C | met |
+| retention_60us (stretch) | 0 | 0 at 1.08 V and at 1.32 V | 0 at both | ff, 85 C | met |
+| mismatch_read: levels read wrong, 40 samples | 0 | 0 in each sample, margins 37.2 to 67.9 mV | 0, margins 40.3 to 46.5 mV | ss | met |
+| sa_offset_r01, sigma | 12 mV | 354 mV (the bench does not bracket the offset) | 4.80 mV | ss | missed |
+| sa_offset_r12, sigma | 12 mV | 2.63 mV | 1.36 mV | ss | met |
+| sa_offset_r23, sigma | 12 mV | 394 mV (as r01) | 2.60 mV | ss | missed |
+| read_cycle | 12 ns | 12.01 ns, no period up to 12 ns passed (at 12.0 ns row 10's L2 read as 01) | 10.5 ns | ss | missed |
+| write_cycle | 12 ns | 12.01 ns, as read_cycle | 9.75 ns | ss | missed |
+| power, all rails, 20 MHz | 40 uW | no value: the bench's 1015 ns ran out at the 12 ns period; 123.5 uW in the CI run of 22 December 2026 (commit 50b6bf5) | 68.2 uW | tt | missed |
+| read_0v96 (stretch) | 0 | 0, margin 66.9 mV | 0, margin 39.6 mV | tt, 0.96 V | met |
+| read_disturb (own): reads of one row within 30 us | 600 | no value: L1 rose by 0.008 mV a read in the burst, which the measurement refuses | 1521 | ff, 85 C, 1.32 V | open |
+| capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.51 ns | 1.52 ns | ff (worst) | met |
+| allocation_gain (stretch) | none | not measured, no model yet | not measured | ff | open |
+| model_drift | 15 % | not measured, no model yet | not measured | | open |
+| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | not built yet | not built | | open |
 
 The margins are the smallest distance, in storage-node volts, between a cell
 and the reference that it is compared with at the start of the compare, on
-the side of its written level. Power is split by block group in the
-datasheet, section 7.
+the side of its written level. The whole core extracted with its own routing
+(signoff/column_core.toml, core_levels) reads every level right at every
+corner in the same CI run, with smallest margins of 81.9 (tt), 38.9 (ss),
+91.6 (ff), 64.9 (sf) and 54.4 mV (fs). Power is split
+by block group in the datasheet, section 7.
 
 Rows that are not met, design budgets that are missed, and parts of the
 specification that are not built yet are listed with their reasons in
