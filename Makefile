@@ -105,11 +105,9 @@ merged: $(MERGED)
 # whole core's extraction less the leaves' own (python/domgain/core_wires.py).
 # Only the row lines over the columns that are not drawn come from the
 # layout script's geometric estimate.
-wires: venv
-	mkdir -p build/gds
+wires: venv merged
 	$(CORE) -rd wires=build/gds/wire_estimates.json
-	signoff extract signoff/column_core.toml --out build/signoff/wires --to build/wires
-	$(PYTHON) -m domgain.core_wires build/wires cells/column_core.spice build/gds/wire_estimates.json \
+	$(PYTHON) -m domgain.core_wires build/extract cells/column_core.spice build/gds/wire_estimates.json \
 	    cells/core_wires.spice
 
 core-plot:

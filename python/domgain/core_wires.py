@@ -42,8 +42,8 @@ LINES = ("wbl", "rbl", "rblr", "wblr0", "wblr1", "wblr2", "wwlr", "pch_b", "wwl_
 ROW_LINES = ("wwl", "rwl", "rsl", "sel")
 MACRO_LINES = ("wwl", "rwl", "rsl")
 
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnu]?)F?$")
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)F?$")
 
 
 class WireError(Exception):
@@ -89,11 +89,17 @@ def subcircuits(text):
     return found
 
 
-def farads(word):
+def number(word):
+    """A SPICE number with its scale suffix, or None when it is garbled."""
     found = VALUE.match(word)
-    if not found:
+    return float(found.group(1)) * SCALE[found.group(2)] if found else None
+
+
+def farads(word):
+    value = number(word)
+    if value is None:
         raise WireError(f"capacitance {word!r} is garbled")
-    return float(found.group(1)) * SCALE[found.group(2)]
+    return value
 
 
 def net_capacitance(elements):

@@ -15,15 +15,14 @@ mismatch draw is that of the whole width, as for the schematic's device.
 Parasitic capacitors and every other element are copied unchanged.
 """
 
-import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from .core_wires import number
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
 
 
 class MergeError(Exception):
@@ -31,10 +30,10 @@ class MergeError(Exception):
 
 
 def value(word):
-    found = NUMBER.match(word)
-    if not found:
+    found = number(word)
+    if found is None:
         raise MergeError(f"value {word!r} is garbled")
-    return float(found.group(1)) * SCALE[found.group(2)]
+    return found
 
 
 def metres(number):
