@@ -144,7 +144,8 @@ before the next rising edge at the rated period.
    * - 2
      - precharge off, then share on, SN settles to the level
      - row RSL falls, the row's RWL and R12's RWL rise into the bitline
-       precharge
+       precharge; on the drawn core RSL reaches VDD/2 only after compare 1
+       has started
    * - 3
      - WWL falls with the share held
      - compare 1 in a fixed window; bit 1 is latched as the latch decides and
@@ -163,8 +164,11 @@ result latches are cleared only at the start of the first compare of the next
 read, so the edge that registers them never races their clear. In margin mode
 a read does compare 1 only, against the middle reference line, which is
 driven from vref_force instead of its divider, and the next edge returns the
-decision on CMP. A tester finds a cell's level by searching vref_force for
-the edge where CMP changes.
+decision on CMP. The CMP edge does not yet mark the cell's level, because
+the row's RSL falls after the compare has started: a margin read of an L2
+cell at tt returned CMP 0 with the forced line 60 to 80 mV below the cell
+(failing; drawn core extracted with the gate-level sequencer, 23 December
+2026).
 
 The reference word line is held at VHV while the column is powered, so each
 reference cell's node is part of its reference line. The reference cells
@@ -527,8 +531,9 @@ crossing_levels_ss_bcs`, 22 December 2026, commit 50b6bf5). It still read
 wrong: three reads, with one compare of L1 against R01 deciding 1.70 ns into
 a window of 1.70 ns. The compare windows are RC elements, 22 % shorter at
 bcs, while the extracted sense amplifier decides 0.3 to 0.4 ns later than the
-schematic one. The read at ss_bcs stays open (crossing_ss_bcs in the pending
-list); the other three crossings were not run again on the drawn core.
+schematic one. The current core still reads wrong at ss_bcs, an L1 as L0
+and an L2 as 01 (failing; crossing_ss_bcs in the pending list); the other
+three crossings were not run again on the drawn core.
 
 6 Timing
 ========
@@ -840,6 +845,6 @@ and the difference is listed in signoff/pending (merged_netlist_ss).
 
 The rows that are not met, the design budgets that are missed and the parts of
 the specification that are not built yet are listed in signoff/pending with
-their reasons. Margin mode is built but not characterised, so its edge-search
-procedure is not given here yet.
+their reasons. Margin mode is built, but its CMP edge does not mark the
+cell's level (section 3), so no edge-search procedure is given here.
 

@@ -477,3 +477,17 @@ designed, with its cause and the fix taken. Entries are grouped by block.
    the extraction (python/domgain/merge_fingers.py), which halves the
    core's device count, and the long benches have time-outs of 60 to 100
    minutes.
+
+8.14 Row's source line late against the first compare
+   On the drawn core extracted, with the shipped gate-level sequencer as
+   cells (runs of 23 December 2026), the selected row's RSL crossed VDD/2
+   after compare 1 had started: about 50 ps after the amplifier's enable at
+   tt and 1.20 V, 175 ps at ss and 240 ps at tt and 0.96 V. The reference
+   cell's current therefore starts before the read cell's. At tt and 0.96 V
+   both bitlines were pulled low from the reference side before the cell's
+   current arrived, and compare 1 read an L2 as 01 although the cell lay
+   90 mV above R12; at ss with bcs passives an L1 was read as L0 and an L2
+   as 01; in margin mode an L2 cell returned CMP 0 with the forced line 60
+   to 80 mV below it. Fix: none yet; margin mode, read_0v96 with the
+   gate-level sequencer and crossing_ss_bcs are written down as failing
+   among the results and in the pending list.

@@ -92,7 +92,7 @@ and values in build/signoff/domgain/spec/.
 | read_cycle | 12 ns | 12.01 ns, no period up to 12 ns passed (at 12.0 ns row 10's L2 read as 01) | 10.5 ns | ss | missed |
 | write_cycle | 12 ns | 12.01 ns, as read_cycle | 9.75 ns | ss | missed |
 | power, all rails, 20 MHz | 40 uW | no value: the bench's 1015 ns ran out at the 12 ns period; 123.5 uW in the CI run of 22 December 2026 (commit 50b6bf5) | 68.2 uW | tt | missed |
-| read_0v96 (stretch) | 0 | 0, margin 66.9 mV | 0, margin 39.6 mV | tt, 0.96 V | met |
+| read_0v96 (stretch) | 0 | 0, margin 66.9 mV in the levels bench with the sequencer as RTL; with the shipped gate-level sequencer an L2 is read as 01 (failing) | 0, margin 39.6 mV | tt, 0.96 V | not met with the gate-level sequencer |
 | read_disturb (own): reads of one row within 30 us | 600 | no value: L1 rose by 0.008 mV a read in the burst, which the measurement refuses | 1521 | ff, 85 C, 1.32 V | open |
 | capture_margin (own): CLK edge to a result latch's first change | 0.5 ns | 1.51 ns | 1.52 ns | ff (worst) | met |
 | allocation_gain (stretch) | none | not measured, no model yet | not measured | ff | open |
