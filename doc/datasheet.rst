@@ -165,10 +165,9 @@ read, so the edge that registers them never races their clear. In margin mode
 a read does compare 1 only, against the middle reference line, which is
 driven from vref_force instead of its divider, and the next edge returns the
 decision on CMP. The CMP edge does not yet mark the cell's level, because
-the row's RSL falls after the compare has started: a margin read of an L2
-cell at tt returned CMP 0 with the forced line 60 to 80 mV below the cell
-(failing; drawn core extracted with the gate-level sequencer, 23 December
-2026).
+of the late RSL of step 2: a margin read of an L2 cell at tt returned CMP 0
+with the forced line 60 to 80 mV below the cell (failing; drawn core
+extracted with the gate-level sequencer, 23 December 2026).
 
 The reference word line is held at VHV while the column is powered, so each
 reference cell's node is part of its reference line. The reference cells
